@@ -20,10 +20,10 @@ VPD pd_source 0 PWL(0 {vddl} 0.1u {vddl} 0.101u 0)
 RPD pd_source pd 1k
 
 .control
-tran 5n 4u 0 50n uic
-meas tran ivdd avg i(VDD) from=3u to=4u
-meas tran ivddl avg i(VDDL) from=3u to=4u
-meas tran iout avg i(VLOAD) from=3u to=4u
+tran 5n 8.5u 0 50n uic
+meas tran ivdd avg i(VDD) from=7.5u to=8.5u
+meas tran ivddl avg i(VDDL) from=7.5u to=8.5u
+meas tran iout avg i(VLOAD) from=7.5u to=8.5u
 let ivdd_ua = -ivdd * 1e6
 let ivddl_ua = -ivddl * 1e6
 let iout_ua = iout * 1e6

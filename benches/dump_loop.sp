@@ -2,8 +2,8 @@ zarva-ladder dump_loop: dump buffer loop gain at codes 0, 128 and 255, Tian prob
 .include include/open_top.spi
 
 * CORE, LOOP CUT AT THE DUMP BUFFER OUTPUT
-XDUT vdd 0 vddl vssr vref iout en_l 0 s0 s1 s2 s3 s4 s5 s6 b0 b1 b2 b3 b4
-+ nodea nodea nodea base base gate gate dump_out dump core_open
+XDUT vdd 0 vddl vssr vref iout en_l 0 s0 s1 s2 s3 s4 s5 s6 b0 b1 b2 b3 b4 vdd_ok
++ nodea nodea nodea base base gate gate dump_out dump zarva_ladder_core_open
 VEN en_source 0 {vddl}
 REN en_source en_l 1k
 VPROBE dump dump_out DC 0 AC 1

@@ -4,10 +4,10 @@
 import argparse
 from pathlib import Path
 
-# (code, hold in us); the low codes hold longest, where the load runs in weak inversion
-WALK = [(0, 2.0), (255, 3.0), (254, 2.0), (252, 2.0), (248, 2.0), (240, 2.0), (224, 2.0), (255, 2.0),
-        (223, 2.0), (191, 2.0), (159, 2.0), (127, 2.0), (95, 2.0), (63, 2.0), (31, 2.0), (15, 2.0), (7, 2.0),
-        (3, 3.0), (1, 5.0)]
+# (code, hold in us); the first visit holds longest, because the output and both loops
+# move furthest there
+WALK = [(0, 1.0), (255, 1.5), (254, 0.8), (252, 0.8), (248, 0.8), (240, 0.8), (224, 0.8), (192, 0.8),
+        (191, 0.8), (160, 0.8), (128, 0.8), (127, 0.8), (96, 0.8), (64, 0.8), (32, 0.8)]
 CONTROLS = [f"b{bit}" for bit in range(5)] + [f"s{segment}" for segment in range(7)]
 EDGE_US = 0.001
 SAMPLE_BEFORE_US = 0.01
@@ -59,15 +59,15 @@ def deck():
         ".include include/macro.spi",
         "",
         "* CODE WALK",
-        "* From the settled code 0 to full scale, five binary controls off and on again",
-        "* as a check of superposition, then one control off at a time down to code 1.",
+        "* From the settled code 0 to full scale, then one control off at a time down to",
+        "* code 32, with codes 191 and 127 as checks of superposition.",
         "VEN en_d 0 {vddl}",
         "VPRE pre_d 0 0",
     ]
     lines += [source(control, visits) for control in CONTROLS]
     lines += ["", "* SOURCE IMPEDANCE", "REN en_d en_q 1k", "RPRE pre_d pre_q 1k"]
     lines += [f"R{control.upper()} {control}_d {control}_q 1k" for control in CONTROLS]
-    lines += ["", ".control", f"tran 10n {end:g}u 0 {MAX_STEP}"]
+    lines += ["", ".control", "save i(VLOAD)", f"tran 10n {end:g}u 0 {MAX_STEP}"]
     lines += [f"meas tran walk{row} find i(VLOAD) at={stop - SAMPLE_BEFORE_US:g}u" for row, (_, _, stop) in enumerate(visits)]
     lines += [f'echo "{code} $&walk{row}" {">" if row == 0 else ">>"} dnl_walk.txt' for row, (code, _, _) in enumerate(visits)]
     lines += [".endc"]

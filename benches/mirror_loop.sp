@@ -2,8 +2,8 @@ zarva-ladder mirror_loop: beta-helper loop gain at the base line, Tian probe
 .include include/open_top.spi
 
 * CORE, ALL SEGMENTS TO DUMP, LOOP CUT AT THE BASE LINE
-XDUT vdd 0 vddl vssr vref iout en_l 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ nodea nodea nodea base_mir base_arr gate gate dump dump core_open
+XDUT vdd 0 vddl vssr vref iout en_l 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd_ok
++ nodea nodea nodea base_mir base_arr gate gate dump dump zarva_ladder_core_open
 VEN en_source 0 {vddl}
 REN en_source en_l 1k
 VPROBE base_arr base_mir DC 0 AC 1

@@ -1,65 +1,57 @@
-V-to-I start-up from zero on a supply ramp
+zarva-ladder startup: reference current after EN is released on a settled supply, real load on node A
+.include include/macro.spi
 
-.param ramp = 10u
+* SUPPLIES
+* VDD and the reference ramp over 10 us with EN low.
+VDD vdd 0 PWL(0 0 10u {vdd})
+VDDL vddl 0 PWL(0 0 100n {vddl})
+VREF vref_source 0 PWL(0 0 10u {vref})
 
-* SUPPLIES AND CONTROLS
-* Node A follows the supply up to 1.25 V, so the mirror output never forward-biases its well.
-vdd vdd 0 pwl(0 0 {ramp} {vdd})
-vddl vddl 0 {vddl}
-vrefsrc refsrc 0 {vref}
-rref refsrc vref 1k
-vensrc ensrc 0 pwl(0 0 {ramp} {vdd})
-ren ensrc en 1k
-venbsrc enbsrc 0 0
-renb enbsrc enb 1k
-vprebsrc prebsrc 0 pwl(0 0 {ramp} {vdd})
-rpreb prebsrc preb 1k
-
-* LOOP
-xamp vdd 0 vref s out ibop en enb vi_opamp
-xstage vdd 0 0 out s nodea preb ibop ibbuf ibhelper ibvcas en enb vi_stage
-xvcas vdd 0 ibvcas vcas en enb vcas_bias
-
-* LOADS
-vnodea nodea 0 pwl(0 0 {ramp * 1.25 / vdd} 1.25)
-xmbuf ibbuf ibbuf 0 0 sg13_hv_nmos w=4u l=2u
-xmhelper ibhelper ibhelper 0 0 sg13_hv_nmos w=4u l=2u
+* CONTROLS
+* EN is released at 11 us with PRE for its first two clock periods, as the
+* sequencer drives them, and every segment on the dump side (code 0). The
+* second run releases EN at the start of the ramp instead.
+.param release = 11u
+VEN en_source 0 PWL(0 0 {release} 0 {release + 1n} {vddl})
+REN en_source en_q 1k
+VPRE pre_source 0 PWL(0 0 {release} 0 {release + 1n} {vddl} {release + 250n} {vddl} {release + 251n} 0)
+RPRE pre_source pre_q 1k
+VLOW low_source 0 0
+RS0 low_source s0_q 1k
+RS1 low_source s1_q 1k
+RS2 low_source s2_q 1k
+RS3 low_source s3_q 1k
+RS4 low_source s4_q 1k
+RS5 low_source s5_q 1k
+RS6 low_source s6_q 1k
+RB0 low_source b0_q 1k
+RB1 low_source b1_q 1k
+RB2 low_source b2_q 1k
+RB3 low_source b3_q 1k
+RB4 low_source b4_q 1k
 
 .control
-set num_threads=1
-save v(out) i(vnodea)
-tran 10n 40u uic
-
-* SETTLING
-* The last sample outside 1 % of the final current marks the settling time.
-linearize
-let ramp_end = 10u
-let inode = i(vnodea)
-let opamp_out_max_v = vecmax(v(out))
-let tgrid = time
-let final = inode[length(inode) - 1]
-let npoints = length(inode)
-let k = npoints - 1
-let last_out = -1
-while k >= 0
-  if last_out < 0
-    if abs(inode[k] - final) > 0.01 * abs(final)
-      let last_out = k
-    end
-  end
-  let k = k - 1
-end
+save i(VRSS) v(en_q) v(xdut.gate)
+tran 10n 14u 0 50n uic
+meas tran en_edge when v(en_q)=0.6 rise=1
+let iref = i(VRSS)
+let final = iref[length(iref) - 1]
+let error = abs(iref - final) / abs(final)
+meas tran last_out when error=0.01 cross=LAST
+let settle_us = (last_out - en_edge) * 1e6
 let iref_ua = final * 1e6
-print iref_ua
-if last_out >= 0
-  if last_out < npoints - 1
-    let settle_us = (tgrid[last_out + 1] - ramp_end) * 1e6
-    print settle_us
-  else
-    echo "current not settled at the end of the run"
-  end
-else
-  echo "current never outside 1 %"
-end
-print opamp_out_max_v
+meas tran opamp_out_max_v max v(xdut.gate)
+print settle_us iref_ua opamp_out_max_v
+
+* EN HIGH THROUGH THE RAMP
+* Printed only: the end of the ramp to within 1 % of the final current.
+alterparam release = 10n
+reset
+tran 10n 13u 0 50n uic
+let iref = i(VRSS)
+let final = iref[length(iref) - 1]
+let error = abs(iref - final) / abs(final)
+meas tran ramp_last_out when error=0.01 cross=LAST
+let ramp_settle_us = (ramp_last_out - 10u) * 1e6
+print ramp_settle_us
 .endc

@@ -23,7 +23,7 @@ VPD pd_source 0 0
 RPD pd_source pd 1k
 
 .control
-tran 10n 16u 0 50n uic
+tran 10n 18u 0 50n uic
 meas tran ready_rise when v(ready_q)=0.5 rise=1
 let ready_early_us = (10u - ready_rise) * 1e6
 let iout = i(VLOAD)

@@ -2,8 +2,8 @@ zarva-ladder unary: unary segments one at a time against the reference current
 .include include/open_top.spi
 
 * CORE WITH AMMETERS AT NODE A
-XDUT vdd 0 vddl vssr vref iout en_l 0 s0 s1 s2 s3 s4 s5 s6 b_on b_on b_on b_on b_on
-+ nodea_vi nodea_mir nodea_cas base base gate gate dump dump core_open
+XDUT vdd 0 vddl vssr vref iout en_l 0 s0 s1 s2 s3 s4 s5 s6 b_on b_on b_on b_on b_on vdd_ok
++ nodea_vi nodea_mir nodea_cas base base gate gate dump dump zarva_ladder_core_open
 VAVI nodea_vi nodea 0
 VAMIR nodea nodea_mir 0
 VACAS nodea nodea_cas 0
@@ -31,33 +31,39 @@ RS5 s5_d s5 1k
 RS6 s6_d s6 1k
 
 .control
+set num_threads=1
+save i(VLOAD) i(VRSS) i(VAVI) i(VAMIR) v(nodea) v(vdd) v(vddl) v(xdut.xbc.rbase) v(xdut.xbc.remit)
 tran 10n 16u 0 0.5u
-meas tran out0 find i(VLOAD) at=1.99u
-meas tran out1 find i(VLOAD) at=3.99u
-meas tran out2 find i(VLOAD) at=5.99u
-meas tran out3 find i(VLOAD) at=7.99u
-meas tran out4 find i(VLOAD) at=9.99u
-meas tran out5 find i(VLOAD) at=11.99u
-meas tran out6 find i(VLOAD) at=13.99u
-meas tran out7 find i(VLOAD) at=15.99u
+
+* SETTLED POINTS OF THE WALK
+let out = vector(8)
+let nodea_settled = vector(8)
+let index = 0
+foreach time 1.99u 3.99u 5.99u 7.99u 9.99u 11.99u 13.99u 15.99u
+  meas tran out_at find i(VLOAD) at=$time
+  meas tran nodea_at find v(nodea) at=$time
+  let out[index] = out_at
+  let nodea_settled[index] = nodea_at
+  let index = index + 1
+end
 meas tran reference find i(VRSS) at=15.99u
 meas tran mirror find i(VAVI) at=15.99u
 meas tran helper_base find i(VAMIR) at=15.99u
-meas tran nodea_low min v(nodea) from=0.05u to=16u
-let segment = vector(7)
-let segment[0] = out1 - out0
-let segment[1] = out2 - out1
-let segment[2] = out3 - out2
-let segment[3] = out4 - out3
-let segment[4] = out5 - out4
-let segment[5] = out6 - out5
-let segment[6] = out7 - out6
+meas tran replica_base find v(xdut.xbc.rbase) at=15.99u
+meas tran replica_emitter find v(xdut.xbc.remit) at=15.99u
+
+* FIGURES
+let segment = out[1,7] - out[0,6]
 let error_pct = 100 * abs(segment / reference - 1)
 let unary_error_max_pct = vecmax(error_pct)
 let mirror_ratio_error_pct = 100 * abs(mirror / reference - 1)
-let helper_vcb_v = v(vddl)[0] - nodea_low
+let helper_vcb_max_v = v(vddl)[0] - vecmin(nodea_settled)
+let helper_vcb_min_v = v(vddl)[0] - vecmax(nodea_settled)
 let helper_ib_na = helper_base * 1e9
+let replica_vcb_v = v(vdd)[0] - replica_base
+let replica_vce_v = v(vdd)[0] - replica_emitter
 let iref_ua = reference * 1e6
-print unary_error_max_pct mirror_ratio_error_pct helper_vcb_v helper_ib_na iref_ua
+print unary_error_max_pct mirror_ratio_error_pct helper_vcb_max_v helper_vcb_min_v helper_ib_na
+print replica_vcb_v replica_vce_v iref_ua
 print error_pct
 .endc

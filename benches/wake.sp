@@ -16,27 +16,110 @@ VC6 code6_source 0 {vddl}
 VC7 code7_source 0 {vddl}
 
 * RELEASE 2 NS AFTER A RISING EDGE, THE SLOWEST PHASE FOR THE SYNCHRONISER
-VPD pd_source 0 PWL(0 {vddl} 1.012u {vddl} 1.013u 0)
+* VDD has been valid for the sequencer's count by then.
+VPD pd_source 0 PWL(0 {vddl} 5.012u {vddl} 5.013u 0)
 RPD pd_source pd 1k
 
 .control
-tran 5n 5u 0 20n uic
+save i(VLOAD) i(VRSS) v(en_q) v(pre_q) v(s0_q) v(xdut.nodea) v(xdut.base) v(xdut.xcore.xbc.rbase)
++ v(xdut.xcore.c_ref) v(xdut.xcore.c_s0) v(xdut.xcore.c_b0)
+tran 5n 9u 0 20n uic
+let release = 5.0125u
+let last = length(i(VLOAD)) - 1
+
+* FINAL VALUES
 let iout = i(VLOAD)
-let final = iout[length(iout) - 1]
-let error = abs(iout - final)
-meas tran last_out when error=100n cross=LAST
-let settle_us = (last_out - 1.0125u) * 1e6
-meas tran nodea_release find v(xdut.nodea) at=1.0125u
-meas tran base_release find v(xdut.base) at=1.0125u
-let nodea_final = v(xdut.nodea)[length(iout) - 1]
-let base_final = v(xdut.base)[length(iout) - 1]
-let nodea_release_v = nodea_release
-let base_release_v = base_release
-let iout_final_ua = final * 1e6
-let c_ref_max = vecmax(v(xdut.c_ref))
-let c_s0_max = vecmax(v(xdut.c_s0))
-let c_b0_max = vecmax(v(xdut.c_b0))
+let iref = i(VRSS)
+let nodea = v(xdut.nodea)
+let base = v(xdut.base)
+let gate = v(xdut.xcore.xbc.rbase)
+let iout_final = iout[last]
+let iref_final = iref[last]
+let nodea_final_v = nodea[last]
+let base_final_v = base[last]
+let iout_final_ua = iout_final * 1e6
+let iref_final_ua = iref_final * 1e6
+
+* ERRORS AGAINST FINAL
+let iout_error = abs(iout - iout_final)
+let iref_error = abs(iref / iref_final - 1)
+let nodea_error = abs(nodea - nodea_final_v)
+let base_error = abs(base - base_final_v)
+
+* EVENTS
+* A measure that finds no event keeps its previous value, so each starts from -1
+* and a phase that was not found is left unprinted.
+let en_edge = -1
+let pre_end = -1
+let load_edge = -1
+let iref_1pct = -1
+let iref_03pct = -1
+let nodea_10mv = -1
+let base_01mv = -1
+let out_1lsb = -1
+meas tran en_edge when v(en_q)=0.6 rise=1
+meas tran pre_end when v(pre_q)=0.6 fall=1
+meas tran load_edge when v(s0_q)=0.6 rise=1
+meas tran iref_1pct when iref_error=0.01 cross=LAST
+meas tran iref_03pct when iref_error=0.003 cross=LAST
+meas tran nodea_10mv when nodea_error=10m cross=LAST
+meas tran base_01mv when base_error=0.1m cross=LAST
+meas tran out_1lsb when iout_error=100n cross=LAST
+
+* PHASE TIMES FROM RELEASE
+if en_edge > 0
+  let en_us = (en_edge - release) * 1e6
+  print en_us
+end
+if iref_1pct > 0
+  let iref_1pct_us = (iref_1pct - release) * 1e6
+  print iref_1pct_us
+end
+if iref_03pct > 0
+  let iref_03pct_us = (iref_03pct - release) * 1e6
+  print iref_03pct_us
+end
+if nodea_10mv > 0
+  let nodea_10mv_us = (nodea_10mv - release) * 1e6
+  print nodea_10mv_us
+end
+if base_01mv > 0
+  let base_01mv_us = (base_01mv - release) * 1e6
+  print base_01mv_us
+end
+if load_edge > 0
+  let load_us = (load_edge - release) * 1e6
+  print load_us
+end
+if out_1lsb > 0
+  let settle_us = (out_1lsb - release) * 1e6
+  print settle_us
+end
+
+* NODE A, BASE AND CANCELLATION GATE AGAINST FINAL
+if pre_end > 0
+  meas tran nodea_at_pre find v(xdut.nodea) at=pre_end
+  meas tran base_at_pre find v(xdut.base) at=pre_end
+  let pre_end_us = (pre_end - release) * 1e6
+  let nodea_pre_end_mv = (nodea_at_pre - nodea_final_v) * 1000
+  let base_pre_end_mv = (base_at_pre - base_final_v) * 1000
+  print pre_end_us nodea_pre_end_mv base_pre_end_mv
+end
+if load_edge > 0
+  meas tran nodea_at_load find v(xdut.nodea) at=load_edge
+  meas tran base_at_load find v(xdut.base) at=load_edge
+  meas tran gate_at_load find v(xdut.xcore.xbc.rbase) at=load_edge
+  let nodea_load_mv = (nodea_at_load - nodea_final_v) * 1000
+  let base_load_mv = (base_at_load - base_final_v) * 1000
+  let cancel_gate_load_mv = (gate_at_load - gate[last]) * 1000
+  print nodea_load_mv base_load_mv cancel_gate_load_mv
+end
+
+* FINAL OPERATING POINT
+let c_ref_max = vecmax(v(xdut.xcore.c_ref))
+let c_s0_max = vecmax(v(xdut.xcore.c_s0))
+let c_b0_max = vecmax(v(xdut.xcore.c_b0))
 let c_pair = (c_ref_max + c_s0_max + abs(c_ref_max - c_s0_max)) / 2
 let collector_max_v = (c_pair + c_b0_max + abs(c_pair - c_b0_max)) / 2
-print settle_us iout_final_ua nodea_release_v nodea_final base_release_v base_final collector_max_v
+print iout_final_ua iref_final_ua nodea_final_v base_final_v collector_max_v
 .endc

@@ -7,12 +7,6 @@ from pathlib import Path
 UNITS_PER_LSB = 10  # K, separately written npn13G2 per 100 nA unit
 GROUPS = [("REF", 32)] + [(f"S{index}", 32) for index in range(7)] + [(f"B{index}", 2**index) for index in range(5)]
 
-# Estimated wire loads until the array is drawn: a shared base grid over
-# 287 unit cells, and one collector line per group, longer for larger groups.
-BASE_WIRE_FF = 1000
-COLLECTOR_WIRE_FF_PER_UNIT = 3
-COLLECTOR_WIRE_FF_MIN = 20
-
 
 def netlist():
     ports = " ".join(["BASE"] + [f"C_{name}" for name, _ in GROUPS] + ["VSS"])
@@ -27,9 +21,6 @@ def netlist():
         for unit in range(units):
             for device in range(UNITS_PER_LSB):
                 lines.append(f"XQ{name}_{unit}_{device} C_{name} BASE VSS VSS npn13G2 Nx=1 selft=0")
-        wire = max(COLLECTOR_WIRE_FF_MIN, COLLECTOR_WIRE_FF_PER_UNIT * units)
-        lines.append(f"XCW{name} C_{name} VSS cparasitic c={wire}f")
-    lines.append(f"XCWBASE BASE VSS cparasitic c={BASE_WIRE_FF}f")
     lines.append(".ends npn_array")
     return "\n".join(lines) + "\n"
 

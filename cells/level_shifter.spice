@@ -3,17 +3,23 @@
 * INPUT COMPLEMENT
 XINV inb IN VDDL VSS sg13g2_inv_1
 
-* LATCH
-* XMP1 is twice as strong as XMP2, so with VDDL absent the latch powers up
-* with OUT low.
-XMN1 a IN VSS VSS sg13_hv_nmos w=2u l=0.45u ; overpowers XMP1 at VDDL 1.08 V, ss, -40 C
-XMN2 b inb VSS VSS sg13_hv_nmos w=2u l=0.45u ; same as XMN1
-XMP1 a b VDD VDD sg13_hv_pmos w=1u l=1u ; weak, no static current once switched
-XMP2 b a VDD VDD sg13_hv_pmos w=0.5u l=1u ; power-up preference
+* PULL-DOWNS
+XMN1 a IN VSS VSS sg13_hv_nmos w=2u l=0.45u ; at least 50 uA at VDDL 1.08 V, seven times the limit
+XMN2 b inb VSS VSS sg13_hv_nmos w=2u l=0.45u
+
+* CURRENT-LIMITED LATCH
+* Each pull-up is a short PMOS under a long one with its gate on VSS, so a pull-down
+* fights at most about 7 uA at any VDD and wins by construction. The latch is
+* symmetric and has no power-up preference, because every user gates its output
+* with EN from the ratioed enable shifter.
+XML1 sa VSS VDD VDD sg13_hv_pmos w=0.5u l=10u ; 2 to 7 uA over VDD, process and temperature
+XML2 sb VSS VDD VDD sg13_hv_pmos w=0.5u l=10u
+XMP1 a b sa VDD sg13_hv_pmos w=1u l=0.45u ; short, light load on the latch nodes
+XMP2 b a sb VDD sg13_hv_pmos w=1u l=0.45u
 
 * OUTPUT INVERTERS
-XMN3 OUT a VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; light load on the latch node
-XMP3 OUT a VDD VDD sg13_hv_pmos w=1u l=0.45u ; balanced against XMN3
+XMN3 OUT a VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+XMP3 OUT a VDD VDD sg13_hv_pmos w=1u l=0.45u
 XMN4 OUTB b VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 XMP4 OUTB b VDD VDD sg13_hv_pmos w=1u l=0.45u
 

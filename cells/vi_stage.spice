@@ -1,4 +1,4 @@
-.subckt vi_stage VDD VSS VSSR GATE S NODEA PREB IB_OPAMP IB_BUF IB_HELPER IB_VCAS EN ENB
+.subckt vi_stage VDD VSS VSSR GATE S NODEA IB_OPAMP IB_BUF IB_HELPER IB_VCAS EN ENB
 
 * PASS DEVICE
 XMN DBOT GATE S VSS sg13_hv_nmos w=40u l=1u ng=4 ; weak inversion, keeps the gate near 2.2 V at slow
@@ -17,11 +17,6 @@ XRB DTOP DBOT VSS rppd w=1u l=389u ; 100 kohm, 0.32 V of VSD on the mirror devic
 XMP2 M2 DTOP VDD VDD sg13_hv_pmos w=10u l=1u
 XMC2 NODEA DBOT M2 M2 sg13_hv_pmos w=10u l=1u
 
-* PRECHARGE BOOST
-XMP3 M3 DTOP VDD VDD sg13_hv_pmos w=50u l=1u ng=5 ; five units, 16 uA into node A while PREB is low
-XMC3 B3 DBOT M3 M3 sg13_hv_pmos w=50u l=1u ng=5
-XMS3 NODEA PREB B3 VDD sg13_hv_pmos w=4u l=0.5u
-
 * BIAS COPIES
 XMP4 M4 DTOP VDD VDD sg13_hv_pmos w=5u l=1u ; half unit, 1.6 uA for the op-amp
 XMC4 IB_OPAMP DBOT M4 M4 sg13_hv_pmos w=5u l=1u
@@ -31,11 +26,6 @@ XMP6 M6 DTOP VDD VDD sg13_hv_pmos w=10u l=1u
 XMC6 IB_HELPER DBOT M6 M6 sg13_hv_pmos w=10u l=1u
 XMP7 M7 DTOP VDD VDD sg13_hv_pmos w=10u l=1u
 XMC7 IB_VCAS DBOT M7 M7 sg13_hv_pmos w=10u l=1u
-
-* START-UP
-* A long PMOS, on while ENB is low, trickles about 1 uA into the op-amp bias. With no loop
-* current the op-amp still drives GATE up, so the zero-current state cannot hold.
-XMT IB_OPAMP ENB VDD VDD sg13_hv_pmos w=0.5u l=40u
 
 * POWER-DOWN
 XMD1 DTOP EN VDD VDD sg13_hv_pmos w=1u l=0.5u

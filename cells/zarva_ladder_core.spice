@@ -1,4 +1,9 @@
-.subckt zarva_ladder_core VDD VSS VDDL VSSR VREF IOUT EN PRE S0 S1 S2 S3 S4 S5 S6 B0 B1 B2 B3 B4
+* The loops of the core close through the ports of zarva_ladder_core_open, so a
+* bench can cut one with an ammeter or a Tian probe. zarva_ladder_core is the same
+* cell with every loop port joined; both are the one netlist of the macro's core.
+
+.subckt zarva_ladder_core_open VDD VSS VDDL VSSR VREF IOUT EN PRE S0 S1 S2 S3 S4 S5 S6 B0 B1 B2 B3 B4 VDD_OK
++ NODEA_VI NODEA_MIR NODEA_CAS BASE_MIR BASE_ARR GATE_OPA GATE_VI DUMP_OUT DUMP_IN
 
 * LOGIC INPUT BUFFERS
 XBEN en_l EN VDDL VSS sg13g2_buf_1
@@ -16,42 +21,55 @@ XBB2 b2_l B2 VDDL VSS sg13g2_buf_1
 XBB3 b3_l B3 VDDL VSS sg13g2_buf_1
 XBB4 b4_l B4 VDDL VSS sg13g2_buf_1
 
+* SUPPLY MONITOR
+XMON VDD VSS VDDL VREF VDD_OK vdd_monitor
+
 * ENABLE AND PRECHARGE SHIFTERS
 XLEN VDD VSS en_l en_h enb_h en_shifter
 XLPRE VDD VSS VDDL pre_l pre_h preb_h level_shifter
 
 * REFERENCE
-XOPA VDD VSS VREF s gate ib_opamp en_h enb_h vi_opamp
-XVI VDD VSS VSSR gate s nodea preb_h ib_opamp ib_buf ib_helper ib_vcas en_h enb_h vi_stage
+XSB VDD VSS ib_opamp ib_replica en_h start_bias
+XOPA VDD VSS VREF s GATE_OPA ib_opamp en_h enb_h vi_opamp
+XVI VDD VSS VSSR GATE_VI s NODEA_VI ib_opamp ib_buf ib_helper ib_vcas en_h enb_h vi_stage
 XVCAS VDD VSS ib_vcas vcas en_h enb_h vcas_bias
 
 * MIRROR, ARRAY AND CASCODES
-XMIR VDD VSS VDDL nodea base ib_helper en_h enb_h npn_mirror
-XARR base c_ref c_s0 c_s1 c_s2 c_s3 c_s4 c_s5 c_s6 c_b0 c_b1 c_b2 c_b3 c_b4 VSS npn_array
+XMIR VDD VSS VDDL NODEA_MIR BASE_MIR ib_helper en_h enb_h npn_mirror
+XPRE VDD VSS NODEA_MIR ib_replica preb_h nodea_precharge
+XARR BASE_ARR c_ref c_s0 c_s1 c_s2 c_s3 c_s4 c_s5 c_s6 c_b0 c_b1 c_b2 c_b3 c_b4 VSS npn_array
 XCAS vcas c_ref c_s0 c_s1 c_s2 c_s3 c_s4 c_s5 c_s6 c_b0 c_b1 c_b2 c_b3 c_b4
-+ nodea d_s0 d_s1 d_s2 d_s3 d_s4 d_s5 d_s6 d_b0 d_b1 d_b2 d_b3 d_b4 VSS cascodes
++ NODEA_CAS d_s0 d_s1 d_s2 d_s3 d_s4 d_s5 d_s6 d_b0 d_b1 d_b2 d_b3 d_b4 VSS cascodes
+
+* BASE-CURRENT CANCELLATION
+XBC VDD VSS NODEA_MIR ib_helper enb_h base_cancel
 
 * STEERING
-XST0 VDD VSS VDDL s0_l en_h d_s0 IOUT dump steer
-XST1 VDD VSS VDDL s1_l en_h d_s1 IOUT dump steer
-XST2 VDD VSS VDDL s2_l en_h d_s2 IOUT dump steer
-XST3 VDD VSS VDDL s3_l en_h d_s3 IOUT dump steer
-XST4 VDD VSS VDDL s4_l en_h d_s4 IOUT dump steer
-XST5 VDD VSS VDDL s5_l en_h d_s5 IOUT dump steer
-XST6 VDD VSS VDDL s6_l en_h d_s6 IOUT dump steer
-XSB0 VDD VSS VDDL b0_l en_h d_b0 IOUT dump steer
-XSB1 VDD VSS VDDL b1_l en_h d_b1 IOUT dump steer
-XSB2 VDD VSS VDDL b2_l en_h d_b2 IOUT dump steer
-XSB3 VDD VSS VDDL b3_l en_h d_b3 IOUT dump steer
-XSB4 VDD VSS VDDL b4_l en_h d_b4 IOUT dump steer
+XST0 VDD VSS VDDL s0_l en_h d_s0 IOUT DUMP_IN steer
+XST1 VDD VSS VDDL s1_l en_h d_s1 IOUT DUMP_IN steer
+XST2 VDD VSS VDDL s2_l en_h d_s2 IOUT DUMP_IN steer
+XST3 VDD VSS VDDL s3_l en_h d_s3 IOUT DUMP_IN steer
+XST4 VDD VSS VDDL s4_l en_h d_s4 IOUT DUMP_IN steer
+XST5 VDD VSS VDDL s5_l en_h d_s5 IOUT DUMP_IN steer
+XST6 VDD VSS VDDL s6_l en_h d_s6 IOUT DUMP_IN steer
+XSB0 VDD VSS VDDL b0_l en_h d_b0 IOUT DUMP_IN steer
+XSB1 VDD VSS VDDL b1_l en_h d_b1 IOUT DUMP_IN steer
+XSB2 VDD VSS VDDL b2_l en_h d_b2 IOUT DUMP_IN steer
+XSB3 VDD VSS VDDL b3_l en_h d_b3 IOUT DUMP_IN steer
+XSB4 VDD VSS VDDL b4_l en_h d_b4 IOUT DUMP_IN steer
 
 * DUMP BUFFER
-XDB VDD VSS IOUT dump dump ib_buf en_h enb_h dump_buffer
+XDB VDD VSS IOUT DUMP_IN DUMP_OUT ib_buf en_h enb_h dump_buffer
 
 * WIRE LOADS
-XCWA nodea VSS cparasitic c=150f
+XCWA NODEA_CAS VSS cparasitic c=150f
 XCWO IOUT VSS cparasitic c=150f
-XCWD dump VSS cparasitic c=150f
+XCWD DUMP_IN VSS cparasitic c=150f
 XCWV vcas VSS cparasitic c=100f
 
+.ends zarva_ladder_core_open
+
+.subckt zarva_ladder_core VDD VSS VDDL VSSR VREF IOUT EN PRE S0 S1 S2 S3 S4 S5 S6 B0 B1 B2 B3 B4 VDD_OK
+XCORE VDD VSS VDDL VSSR VREF IOUT EN PRE S0 S1 S2 S3 S4 S5 S6 B0 B1 B2 B3 B4 VDD_OK
++ nodea nodea nodea base base gate gate dump dump zarva_ladder_core_open
 .ends zarva_ladder_core

@@ -4,14 +4,16 @@
 
 module tb_zarva_ladder_ctrl;
 
-    localparam int    WAKE_CYCLES = 10;
-    localparam int    PRE_START   = 4;
-    localparam int    PRE_CYCLES  = 3;
-    localparam real   PERIOD      = 125.0;
+    localparam int    WAKE_CYCLES       = 8;
+    localparam int    PRE_START         = 0;
+    localparam int    PRE_CYCLES        = 2;
+    localparam int    POWER_GOOD_CYCLES = 6;
+    localparam real   PERIOD            = 125.0;
 
     logic       clk = 1'b0;
     logic       rst_n;
     logic       pd;
+    logic       vdd_ok;
     logic [7:0] code;
     logic       en;
     logic       pre;
@@ -27,11 +29,13 @@ module tb_zarva_ladder_ctrl;
     zarva_ladder_ctrl #(
         .WAKE_CYCLES (WAKE_CYCLES),
         .PRE_START   (PRE_START),
-        .PRE_CYCLES  (PRE_CYCLES)
+        .PRE_CYCLES  (PRE_CYCLES),
+        .POWER_GOOD_CYCLES (POWER_GOOD_CYCLES)
     ) dut (
         .clk   (clk),
         .rst_n (rst_n),
         .pd    (pd),
+        .vdd_ok(vdd_ok),
         .code  (code),
         .en    (en),
         .pre   (pre),
@@ -45,33 +49,54 @@ module tb_zarva_ladder_ctrl;
     // CYCLE MODEL
 
     // Edges counted from the one that raises en; -1 while en is low.
-    logic model_sync;
-    int   model_edges;
+    logic [1:0] model_vdd;
+    int         model_good;
+    logic [1:0] model_sync;
+    logic       model_loaded;
+    int         model_edges;
     logic [7:0] model_code;
+
+    wire model_power_good = (model_good == POWER_GOOD_CYCLES);
+
+    always @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            model_vdd  <= 2'b00;
+            model_good <= 0;
+        end else begin
+            model_vdd  <= {model_vdd[0], vdd_ok};
+            model_good <= !model_vdd[1] ? 0 : (model_power_good ? model_good : model_good + 1);
+        end
+    end
 
     always @(posedge clk or negedge rst_n or posedge pd) begin
         if (!rst_n || pd) begin
-            model_sync  <= 1'b0;
-            model_edges <= -1;
-            model_code  <= 8'd0;
+            model_sync   <= 2'b00;
+            model_edges  <= -1;
+            model_loaded <= 1'b0;
+            model_code   <= 8'd0;
         end else begin
-            model_sync <= 1'b1;
-            if (model_edges >= 0)  model_edges <= model_edges + 1;
-            else if (model_sync)   model_edges <= 0;
-            if (model_edges >= WAKE_CYCLES - 1) model_code <= code;
+            model_sync <= {model_sync[0], model_power_good};
+            if (!model_sync[0]) begin
+                model_edges  <= -1;
+                model_loaded <= 1'b0;
+            end else begin
+                model_edges <= model_edges + 1;
+                if (model_loaded || model_edges >= WAKE_CYCLES - 1) begin
+                    model_loaded <= 1'b1;
+                    model_code   <= code;
+                end
+            end
         end
     end
 
     function automatic logic [14:0] expected();
         logic       model_en;
         logic       model_pre;
-        logic       model_ready;
         logic [6:0] model_seg;
-        model_en    = (model_edges >= 0);
-        model_pre   = model_en && (model_edges >= PRE_START) && (model_edges < PRE_START + PRE_CYCLES);
-        model_ready = (model_edges >= WAKE_CYCLES);
-        model_seg   = model_ready ? 7'((8'd1 << model_code[7:5]) - 8'd1) : 7'd0;
-        return {model_ready, model_ready ? model_code[4:0] : 5'd0, model_seg, model_pre, model_en};
+        model_en  = (model_edges >= 0);
+        model_pre = model_en && !model_loaded && (model_edges >= PRE_START) && (model_edges < PRE_START + PRE_CYCLES);
+        model_seg = model_loaded ? 7'((8'd1 << model_code[7:5]) - 8'd1) : 7'd0;
+        return {model_loaded, model_loaded ? model_code[4:0] : 5'd0, model_seg, model_pre, model_en};
     endfunction
 
     // CHECKS
@@ -131,9 +156,10 @@ module tb_zarva_ladder_ctrl;
 
         // Reset test
         #1;
-        rst_n = 1'b0;
-        pd    = 1'b0;
-        code  = 8'd0;
+        rst_n  = 1'b0;
+        pd     = 1'b0;
+        vdd_ok = 1'b1;
+        code   = 8'd0;
         #6;
         check_known("outputs known in reset");
         check_off("outputs low in reset");
@@ -142,7 +168,16 @@ module tb_zarva_ladder_ctrl;
         check_known("outputs known in reset with clock");
         check_off("outputs low in reset with clock");
 
-        // Wake from reset
+        // Reset released with pd high, so the supply count completes first
+        pd = 1'b1;
+        @(posedge clk);
+        #3;
+        rst_n = 1'b1;
+        repeat (POWER_GOOD_CYCLES + 3) @(posedge clk);
+        #1;
+        check_off("outputs low in power-down after reset");
+
+        // Wake from power-down
         code = 8'd200;
         release_at(3.0);
         release_time = $realtime;
@@ -150,7 +185,7 @@ module tb_zarva_ladder_ctrl;
         en_time = $realtime;
         #0.01;
         check("release to en at most two periods", en_time - release_time <= 2 * PERIOD);
-        check("pre low as en rises", pre === 1'b0);
+        check("pre as en rises only without start periods", pre === (PRE_START == 0));
         check_known("outputs known after release");
         repeat (PRE_START) @(posedge clk);
         #1;
@@ -221,6 +256,55 @@ module tb_zarva_ladder_ctrl;
         #1;
         check_off("rst_n in run clears at once");
         check_known("outputs known after reset in run");
+
+        // Release before VDD is valid
+        rst_n  = 1'b0;
+        vdd_ok = 1'b0;
+        code   = 8'd200;
+        repeat (2) @(posedge clk);
+        release_at(20.0);
+        repeat (2 * POWER_GOOD_CYCLES + 4) @(posedge clk);
+        #1;
+        check_off("en held low while VDD is not valid");
+        vdd_ok = 1'b1;
+        repeat (POWER_GOOD_CYCLES + 2) @(posedge clk);
+        #1;
+        check("en still low before the count completes", en === 1'b0);
+        @(posedge en);
+        @(posedge ready);
+        #1;
+        check("code load once VDD has been valid for the count", ready === 1'b1 && seg === 7'b0111111);
+
+        // Loss of VDD in run, then its return
+        repeat (3) @(posedge clk);
+        #10;
+        vdd_ok = 1'b0;
+        repeat (5) @(posedge clk);
+        #1;
+        check_off("loss of VDD returns to off");
+        #10;
+        vdd_ok = 1'b1;
+        @(posedge ready);
+        #1;
+        check("code loaded again after VDD returns", seg === 7'b0111111 && bin === 5'd8);
+
+        // Glitch on VDD_OK restarts the count
+        vdd_ok = 1'b0;
+        repeat (3) @(posedge clk);
+        #10;
+        vdd_ok = 1'b1;
+        repeat (POWER_GOOD_CYCLES / 2) @(posedge clk);
+        #10;
+        vdd_ok = 1'b0;
+        repeat (3) @(posedge clk);
+        #10;
+        vdd_ok = 1'b1;
+        repeat (POWER_GOOD_CYCLES) @(posedge clk);
+        #1;
+        check("short valid interval does not load", ready === 1'b0);
+        @(posedge ready);
+        #1;
+        check("load after a full valid interval", ready === 1'b1);
 
         repeat (2) @(posedge clk);
         $display("reset_unknowns = %0d", reset_unknowns);

@@ -1,13 +1,15 @@
 // Wake-up sequencer, code register and thermometer decode of the zarva-ladder steering controls.
 
 module zarva_ladder_ctrl #(
-    parameter int WAKE_CYCLES = 10,
-    parameter int PRE_START   = 4,   // wake periods before precharge, while the reference starts
-    parameter int PRE_CYCLES  = 3
+    parameter int WAKE_CYCLES       = 8,
+    parameter int PRE_START         = 0,   // wake periods before precharge
+    parameter int PRE_CYCLES        = 2,
+    parameter int POWER_GOOD_CYCLES = 32   // periods of valid VDD before EN may rise
 ) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       pd,
+    input  logic       vdd_ok,             // asynchronous, from the VDD domain
     input  logic [7:0] code,
     output logic       en,
     output logic       pre,
@@ -17,6 +19,7 @@ module zarva_ladder_ctrl #(
 );
 
     localparam int COUNT_WIDTH = $clog2(WAKE_CYCLES + 1);
+    localparam int GOOD_WIDTH  = $clog2(POWER_GOOD_CYCLES + 1);
 
     typedef enum logic [1:0] {
         OFF  = 2'd0,
@@ -30,16 +33,37 @@ module zarva_ladder_ctrl #(
     logic [COUNT_WIDTH-1:0] count;
     logic [2:0]             segments;
     logic [6:0]             seg_next;
+    logic [1:0]             vdd_sync;
+    logic [GOOD_WIDTH-1:0]  good_count;
+    logic                   power_good;
+
+    // SUPPLY VALID
+
+    // Cleared by reset only, not by pd, so a release from power-down with VDD long
+    // valid does not wait for the count again.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) vdd_sync <= 2'b00;
+        else        vdd_sync <= {vdd_sync[0], vdd_ok};
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)              good_count <= '0;
+        else if (!vdd_sync[1])   good_count <= '0;
+        else if (!power_good)    good_count <= good_count + 1'b1;
+    end
+
+    assign power_good = (int'(good_count) == POWER_GOOD_CYCLES);
 
     // RELEASE SYNCHRONISER
 
-    // Assertion is asynchronous. Release is safe for every register below, because each one
-    // still sees its cleared value at its input until sync[0] has gone high a clock later.
+    // Assertion of pd or reset is asynchronous. Release is safe for every register below,
+    // because each one still sees its cleared value at its input until sync[0] has gone
+    // high a clock later. power_good is already synchronous and enters the same chain.
     assign clear_n = rst_n & ~pd;
 
     always_ff @(posedge clk or negedge clear_n) begin
         if (!clear_n) sync <= 2'b00;
-        else          sync <= {sync[0], 1'b1};
+        else          sync <= {sync[0], power_good};
     end
 
     assign en = sync[1];
@@ -54,10 +78,17 @@ module zarva_ladder_ctrl #(
 
     // SEQUENCER
 
-    // WAKE is entered on the same edge that raises en; pre follows PRE_START periods later,
-    // once the reference current that feeds the precharge has started.
+    // WAKE is entered on the same edge that raises en; pre follows PRE_START periods later.
+    // A loss of valid VDD returns the sequencer to OFF on the edge that lowers en.
     always_ff @(posedge clk or negedge clear_n) begin
         if (!clear_n) begin
+            state <= OFF;
+            count <= '0;
+            pre   <= 1'b0;
+            seg   <= '0;
+            bin   <= '0;
+            ready <= 1'b0;
+        end else if (!sync[0]) begin
             state <= OFF;
             count <= '0;
             pre   <= 1'b0;
@@ -67,10 +98,8 @@ module zarva_ladder_ctrl #(
         end else begin
             case (state)
                 OFF: begin
-                    if (sync[0]) begin
-                        state <= WAKE;
-                        pre   <= (PRE_START == 0 && PRE_CYCLES > 0);
-                    end
+                    state <= WAKE;
+                    pre   <= (PRE_START == 0 && PRE_CYCLES > 0);
                 end
 
                 WAKE: begin

@@ -3,7 +3,7 @@
 `timescale 1ns / 1ps
 
 module zarva_ladder_ctrl_cosim (
-    input  logic [10:0] din,   // {code[7:0], pd, rst_n, clk}
+    input  logic [11:0] din,   // {vdd_ok, code[7:0], pd, rst_n, clk}
     output logic [14:0] dout   // {ready, bin[4:0], seg[6:0], pre, en}
 );
 
@@ -12,6 +12,7 @@ module zarva_ladder_ctrl_cosim (
         .rst_n (din[1]),
         .pd    (din[2]),
         .code  (din[10:3]),
+        .vdd_ok(din[11]),
         .en    (dout[0]),
         .pre   (dout[1]),
         .seg   (dout[8:2]),

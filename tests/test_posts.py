@@ -30,7 +30,7 @@ def figures(completed, names):
     return {name: float(value) for name, value in (line.split(" = ") for line in lines)}
 
 
-WALK_CODES = [0, 255, 254, 252, 248, 240, 224, 255, 223, 191, 159, 127, 95, 63, 31, 15, 7, 3, 1]
+WALK_CODES = [0, 255, 254, 252, 248, 240, 224, 192, 191, 160, 128, 127, 96, 64, 32]
 CONTROLS = ["B0", "B1", "B2", "B3", "B4", "S0", "S1", "S2", "S3", "S4", "S5", "S6"]
 DNL_NAMES = DNL_NAMES + ["superposition_error_lsb"]
 
@@ -99,7 +99,7 @@ def test_dnl_post_double_lsb(tmp_path):
     assert values["dnl_abs_max_lsb"] == pytest.approx(0.0, abs=1e-4)
 
 
-@pytest.mark.parametrize("shifts, expected", [({2: 0.3, 5: -0.1}, 0.3), ({2: -0.1, 5: 0.3}, 0.3)])
+@pytest.mark.parametrize("shifts, expected", [({8: 0.3, 11: -0.1}, 0.3), ({8: -0.1, 11: 0.3}, 0.3)])
 def test_dnl_post_superposition_check(tmp_path, shifts, expected):
     write_walk(tmp_path, {}, shifts=shifts)
     values = figures(run_post("dnl_post", tmp_path), DNL_NAMES)

@@ -147,12 +147,13 @@ def format_figure(name, value):
 
 # CODE WALK
 
-# Codes in the order that the dnl bench visits them: full scale with five
-# binary controls turned off one by one (a check of superposition), then down
-# from full scale one control at a time. Code 0 comes from the settled start.
-WALK_CODES = (0, 255, 254, 252, 248, 240, 224, 255, 223, 191, 159, 127, 95, 63, 31, 15, 7, 3, 1)
-CHECK_ROWS = range(1, 7)
-DESCENT_ROWS = (0, *range(7, len(WALK_CODES)))
+# Codes in the order that the dnl bench visits them. Code 0 is the settled start;
+# from full scale the binary controls, then the segments, turn off one at a time,
+# so every control current is measured at a high code, where the output settles
+# fast. Codes 191 and 127, each a carry of six controls, check superposition.
+WALK_CODES = (0, 255, 254, 252, 248, 240, 224, 192, 191, 160, 128, 127, 96, 64, 32)
+CHECK_ROWS = (8, 11)
+DESCENT_ROWS = tuple(row for row in range(len(WALK_CODES)) if row not in CHECK_ROWS)
 BINARY_BITS = 5
 SEGMENTS = 7
 
@@ -182,8 +183,8 @@ def walk_currents(codes, currents):
 def control_currents(walk):
     """Current that each control adds, B0 to B4 then S0 to S6, from the descent."""
     level = {WALK_CODES[row]: walk[row] for row in DESCENT_ROWS}
-    binary = [level[2 ** (bit + 1) - 1] - level[2 ** bit - 1] for bit in range(BINARY_BITS)]
-    thermometer = [level[32 * segment + 63] - level[32 * segment + 31] for segment in range(SEGMENTS)]
+    binary = [level[256 - 2 ** bit] - level[256 - 2 ** (bit + 1)] for bit in range(BINARY_BITS)]
+    thermometer = [level[32 * (segment + 1)] - level[32 * segment] for segment in range(SEGMENTS)]
     return np.array(binary + thermometer)
 
 

@@ -8,12 +8,12 @@
 
 * INPUT BRIDGES
 * The ivlng shim maps the first element of a vector list to the most significant bit.
-actrl_in [code7 code6 code5 code4 code3 code2 code1 code0 pd rst_n clk]
-+ [ctrl_code7 ctrl_code6 ctrl_code5 ctrl_code4 ctrl_code3 ctrl_code2 ctrl_code1 ctrl_code0
+actrl_in [vdd_ok code7 code6 code5 code4 code3 code2 code1 code0 pd rst_n clk]
++ [ctrl_vdd_ok ctrl_code7 ctrl_code6 ctrl_code5 ctrl_code4 ctrl_code3 ctrl_code2 ctrl_code1 ctrl_code0
 + ctrl_pd ctrl_rst_n ctrl_clk] ctrl_adc
 
 * SEQUENCER
-actrl [ctrl_code7 ctrl_code6 ctrl_code5 ctrl_code4 ctrl_code3 ctrl_code2 ctrl_code1 ctrl_code0
+actrl [ctrl_vdd_ok ctrl_code7 ctrl_code6 ctrl_code5 ctrl_code4 ctrl_code3 ctrl_code2 ctrl_code1 ctrl_code0
 + ctrl_pd ctrl_rst_n ctrl_clk]
 + [ctrl_ready ctrl_b4 ctrl_b3 ctrl_b2 ctrl_b1 ctrl_b0
 + ctrl_s6 ctrl_s5 ctrl_s4 ctrl_s3 ctrl_s2 ctrl_s1 ctrl_s0 ctrl_pre ctrl_en] ctrl_vvp

@@ -4,7 +4,7 @@ VDDL vddl 0 {vddl}
 VREF vref_source 0 {vref}
 RREF vref_source vref 1k
 VRSS vssr 0 0
-.include core_open.spi
+.include ../../cells/zarva_ladder_core.spice
 .include ../../cells/steer.spice
 
 * LOAD

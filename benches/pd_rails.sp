@@ -1,0 +1,64 @@
+zarva-ladder pd_rails: each rail ramped while the other stays at 0, steering latches forced both ways
+.include include/macro.spi
+
+* SUPPLIES
+* rail_order 1 ramps VDD with the logic rail at 0; rail_order 2 ramps the logic
+* rail with VDD at 0. The reference input follows VDD.
+.param rail_order = 1
+.param vdd_on = {rail_order == 1 ? 1 : 0}
+VDD vdd 0 PWL(0 0 1u {vdd * vdd_on})
+VDDL vddl 0 PWL(0 0 1u {vddl * (1 - vdd_on)})
+VREF vref_source 0 PWL(0 0 1u {vref * vdd_on})
+
+* LOGIC INPUTS
+* The sequencer is unpowered or holds power-down: EN and PRE low, code 255 on
+* the code lines while the logic rail is up.
+VCODE code_d 0 PWL(0 0 1u {vddl * (1 - vdd_on)})
+VLOW low_d 0 0
+REN low_d en_q 1k
+RPRE low_d pre_q 1k
+RS0 code_d s0_q 1k
+RS1 code_d s1_q 1k
+RS2 code_d s2_q 1k
+RS3 code_d s3_q 1k
+RS4 code_d s4_q 1k
+RS5 code_d s5_q 1k
+RS6 code_d s6_q 1k
+RB0 code_d b0_q 1k
+RB1 code_d b1_q 1k
+RB2 code_d b2_q 1k
+RB3 code_d b3_q 1k
+RB4 code_d b4_q 1k
+
+* LATCHES FORCED
+* latch_state 1 starts every steering latch with OUT high, 0 with OUT low.
+.param latch_state = 1
+.ic v(xdut.xcore.xst0.xls.a) = {latch_state == 1 ? 0 : vdd} v(xdut.xcore.xst0.xls.b) = {latch_state == 1 ? vdd : 0}
+.ic v(xdut.xcore.xst3.xls.a) = {latch_state == 1 ? 0 : vdd} v(xdut.xcore.xst3.xls.b) = {latch_state == 1 ? vdd : 0}
+.ic v(xdut.xcore.xst6.xls.a) = {latch_state == 1 ? 0 : vdd} v(xdut.xcore.xst6.xls.b) = {latch_state == 1 ? vdd : 0}
+.ic v(xdut.xcore.xsb0.xls.a) = {latch_state == 1 ? 0 : vdd} v(xdut.xcore.xsb0.xls.b) = {latch_state == 1 ? vdd : 0}
+.ic v(xdut.xcore.xsb4.xls.a) = {latch_state == 1 ? 0 : vdd} v(xdut.xcore.xsb4.xls.b) = {latch_state == 1 ? vdd : 0}
+
+.control
+save i(VDD) i(VDDL) i(VLOAD)
+let worst = vector(4)
+let worst_iout = vector(4)
+let run = 0
+foreach order 1 2
+  foreach state 1 0
+    alterparam rail_order = $order
+    alterparam latch_state = $state
+    reset
+    tran 10n 4u 0 50n uic
+    meas tran ivdd avg i(VDD) from=3u to=4u
+    meas tran iout_peak max i(VLOAD) from=2u to=4u
+    let worst[run] = abs(ivdd)
+    let worst_iout[run] = abs(iout_peak)
+    let run = run + 1
+  end
+end
+let ivdd_max_ua = vecmax(worst) * 1e6
+let iout_max_na = vecmax(worst_iout) * 1e9
+print ivdd_max_ua iout_max_na
+print worst worst_iout
+.endc
