@@ -8,7 +8,7 @@ PYTHON_PACKAGES := numpy scipy pytest klayout
 # environment comes first for every recipe, signoff's included.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv generated test signoff macro clean
+.PHONY: all venv generated test signoff macro crossings clean
 
 all: venv rtl generated
 
@@ -26,7 +26,6 @@ $(VENV)/installed:
 generated: venv
 	mkdir -p build/generated
 	$(PYTHON) cells/gen_npn_array.py build/generated/npn_array.spice
-	$(PYTHON) benches/gen_dnl_walk.py build/generated/dnl.sp
 
 test: all rtl-test
 	$(PYTHON) -m pytest -q tests
@@ -39,6 +38,11 @@ signoff: all
 
 macro: all
 	$(SIGNOFF) sim $(CONFIG) function wake step active --corner tt
+
+# Each block's shortest bench at the corner crossings, outside CI; the table
+# goes to build/crossings/results.rst and is recorded in doc/crossings.rst.
+crossings: all
+	$(PYTHON) benches/run_crossings.py --jobs $(shell nproc)
 
 clean:
 	rm -rf build

@@ -5,31 +5,16 @@ zarva-ladder drift: code-128 current over supply and temperature
 VCODE code 0 128
 
 .control
+save i(VLOAD)
 op
-option temp=-40
-alter VDD dc=2.7
-op
-alter VDD dc=3.6
-op
-option temp=85
-alter VDD dc=2.7
-op
-alter VDD dc=3.6
-op
-option temp=27
-alter VDD dc=2.7
-op
-alter VDD dc=3.6
-op
-let reference = op1.vload#branch
-let change = vector(6)
-let change[0] = abs(op2.vload#branch / reference - 1)
-let change[1] = abs(op3.vload#branch / reference - 1)
-let change[2] = abs(op4.vload#branch / reference - 1)
-let change[3] = abs(op5.vload#branch / reference - 1)
-let change[4] = abs(op6.vload#branch / reference - 1)
-let change[5] = abs(op7.vload#branch / reference - 1)
+let reference = i(VLOAD)
+set reference_current = $&reference
+
+* One DC sweep over supply within temperature, so each point starts from the last
+dc VDD 2.7 3.6 0.9 TEMP -40 85 62.5
+let change = abs(i(VLOAD) / $reference_current - 1)
 let code128_drift_pct = 100 * vecmax(change)
-let code128_ua = reference * 1e6
+let code128_ua = $reference_current * 1e6
 print code128_drift_pct code128_ua
+print i(VLOAD)
 .endc

@@ -23,14 +23,15 @@ VPD pd_source 0 0
 RPD pd_source pd 1k
 
 .control
-tran 10n 18u 0 50n uic
+save v(ready_q) i(VLOAD)
+tran 10n 16u 0 50n uic
 meas tran ready_rise when v(ready_q)=0.5 rise=1
-let ready_early_us = (10u - ready_rise) * 1e6
+let ready_after_ramp_us = (ready_rise - 10u) * 1e6
 let iout = i(VLOAD)
 let final = iout[length(iout) - 1]
 let error = abs(iout - final)
 meas tran last_out when error=100n cross=LAST
 let iout_settle_us = (last_out - 10u) * 1e6
 let iout_final_ua = final * 1e6
-print ready_early_us iout_settle_us iout_final_ua
+print ready_after_ramp_us iout_settle_us iout_final_ua
 .endc

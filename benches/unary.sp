@@ -3,7 +3,9 @@ zarva-ladder unary: unary segments one at a time against the reference current
 
 * CORE WITH AMMETERS AT NODE A
 XDUT vdd 0 vddl vssr vref iout en_l 0 s0 s1 s2 s3 s4 s5 s6 b_on b_on b_on b_on b_on vdd_ok
-+ nodea_vi nodea_mir nodea_cas base base gate gate dump dump zarva_ladder_core_open
++ nodea_vi nodea_mir nodea_cas base base gate gate dump dump
++ d_s0 d_s1 d_s2 d_s3 d_s4 d_s5 d_s6 d_b0 d_b1 d_b2 d_b3 d_b4
++ d_s0 d_s1 d_s2 d_s3 d_s4 d_s5 d_s6 d_b0 d_b1 d_b2 d_b3 d_b4 zarva_ladder_core_open
 VAVI nodea_vi nodea 0
 VAMIR nodea nodea_mir 0
 VACAS nodea nodea_cas 0

@@ -19,7 +19,8 @@ xamp vdd 0 vref inn out ibop en enb vi_opamp
 vfb s inn dc 0
 vinj gate out dc 0 ac 0
 iinj 0 gate dc 0 ac 0
-xstage vdd 0 vssr gate s nodea preb ibop ibbuf ibhelper ibvcas en enb vi_stage
+xstage vdd 0 vssr gate s nodea ibop ibbuf ibhelper ibvcas en enb vi_stage
+xstart vdd 0 ibop ibreplica en start_bias
 xvcas vdd 0 ibvcas vcas en enb vcas_bias
 
 * LOADS
@@ -27,6 +28,7 @@ vssr vssr 0 0
 vnodea nodea 0 1.25
 xmbuf ibbuf ibbuf 0 0 sg13_hv_nmos w=4u l=2u
 xmhelper ibhelper ibhelper 0 0 sg13_hv_nmos w=4u l=2u
+xpre vdd 0 nodea 0 ibreplica 0 preb nodea_precharge
 
 .control
 set num_threads=1

@@ -60,11 +60,15 @@ let out_1lsb = -1
 meas tran en_edge when v(en_q)=0.6 rise=1
 meas tran pre_end when v(pre_q)=0.6 fall=1
 meas tran load_edge when v(s0_q)=0.6 rise=1
-meas tran iref_1pct when iref_error=0.01 cross=LAST
-meas tran iref_03pct when iref_error=0.003 cross=LAST
-meas tran nodea_10mv when nodea_error=10m cross=LAST
-meas tran base_01mv when base_error=0.1m cross=LAST
 meas tran out_1lsb when iout_error=100n cross=LAST
+
+* The bias milestones are taken before the code load, which kicks node A and BASE.
+if load_edge > 0
+  meas tran iref_1pct when iref_error=0.01 cross=LAST to=load_edge
+  meas tran iref_03pct when iref_error=0.003 cross=LAST to=load_edge
+  meas tran nodea_10mv when nodea_error=10m cross=LAST to=load_edge
+  meas tran base_01mv when base_error=0.1m cross=LAST to=load_edge
+end
 
 * PHASE TIMES FROM RELEASE
 if en_edge > 0

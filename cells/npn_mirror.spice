@@ -1,4 +1,4 @@
-.subckt npn_mirror VDD VSS VDDL NODEA BASE IBIAS EN ENB
+.subckt npn_mirror VDD VSS VDDL NODEA BASE COMP IBIAS EN ENB
 
 * BETA HELPER
 * Collector on VDDL keeps VCB within -0.4 to +0.3 V; on VDD its avalanche
@@ -6,12 +6,12 @@
 XQH VDDL NODEA BASE VSS npn13G2 Nx=1 selft=0
 
 * HELPER BIAS SINK
-XMB IBIAS IBIAS VSS VSS sg13_hv_nmos w=4u l=2u ; takes the 3.2 uA copy
-XMS BASE IBIAS VSS VSS sg13_hv_nmos w=16u l=2u ; 12.8 uA, pulls the base line down fast after the precharge
+XMB IBIAS IBIAS VSS VSS sg13_hv_nmos w=4u l=2u ; takes the 6.4 uA copy
+XMS BASE IBIAS VSS VSS sg13_hv_nmos w=16u l=2u ; 25.6 uA, keeps the base-line pole clear of the loop's crossover
 
 * LEAD COMPENSATION AT NODE A
-XCA NODEA compa cap_cmim w=53u l=53u ; about 4.2 pF, sets the loop's integrator
-XRA compa VSS VSS rppd w=1u l=85u ; about 22 kohm, zero below the crossover
+XCA NODEA COMP cap_cmim w=47u l=47u ; about 3.3 pF, sets the loop's integrator
+XRA COMP VSS VSS rppd w=1u l=30u ; about 8 kohm, zero below the crossover
 
 * POWER-DOWN CLAMPS
 XMPB BASE ENB VSS VSS sg13_hv_nmos w=2u l=0.5u ; array off in power-down

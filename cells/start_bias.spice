@@ -1,14 +1,14 @@
 .subckt start_bias VDD VSS IB_OPAMP IB_REPLICA EN
 
 * RESISTOR BIAS
-XMD pbias pbias VDD VDD sg13_hv_pmos w=8u l=2u
-XR1 pbias r1 VSS rppd w=0.5u l=1000u ; 1 Mohm in all, about 2.4 uA at tt
+XMD pbias pbias VDD VDD sg13_hv_pmos w=4u l=1u ; small gate, so pbias settles in tens of ns
+XR1 pbias r1 VSS rppd w=0.5u l=1000u ; 1 Mohm in all, about 2.4 uA at tt and 1.6 to 3.1 uA over the corners
 XR2 r1 r2 VSS rppd w=0.5u l=1000u
 XMS r2 EN VSS VSS sg13_hv_nmos w=2u l=0.5u
 
 * COPIES
-XMO IB_OPAMP pbias VDD VDD sg13_hv_pmos w=8u l=2u
-XMR IB_REPLICA pbias VDD VDD sg13_hv_pmos w=8u l=2u
+XMO IB_OPAMP pbias VDD VDD sg13_hv_pmos w=8u l=1u ; twice the bias, for the op-amp slew at EN
+XMR IB_REPLICA pbias VDD VDD sg13_hv_pmos w=4u l=1u
 
 * POWER-DOWN
 XMPD pbias EN VDD VDD sg13_hv_pmos w=1u l=0.5u

@@ -17,8 +17,8 @@ XM6 OUT X VSS VSS sg13_hv_nmos w=16u l=2u ; four times XM4 at four times its cur
 XM5 OUT PBIAS VDD VDD sg13_hv_pmos w=16u l=2u ; twice the tail, for the second pole and the start-up slew
 
 * COMPENSATION
-XRZ X Z VSS rppd w=1u l=155u ; about 40 kohm, left-half-plane zero near the unity-gain frequency
-XCC Z OUT cap_cmim w=16u l=16u ; about 0.4 pF
+XRZ X Z VSS rppd w=1u l=78u ; about 20 kohm, left-half-plane zero near the unity-gain frequency
+XCC Z OUT cap_cmim w=13u l=13u ; about 0.26 pF
 
 * POWER-DOWN
 XMD1 IBIAS ENB VSS VSS sg13_hv_nmos w=1u l=0.5u

@@ -1,9 +1,12 @@
-* The loops of the core close through the ports of zarva_ladder_core_open, so a
-* bench can cut one with an ammeter or a Tian probe. zarva_ladder_core is the same
+* The loops of the core, and each group's line from its cascode to its steering
+* pair, pass through ports of zarva_ladder_core_open, so a bench can cut one with
+* an ammeter or a Tian probe. zarva_ladder_core is the same
 * cell with every loop port joined; both are the one netlist of the macro's core.
 
 .subckt zarva_ladder_core_open VDD VSS VDDL VSSR VREF IOUT EN PRE S0 S1 S2 S3 S4 S5 S6 B0 B1 B2 B3 B4 VDD_OK
 + NODEA_VI NODEA_MIR NODEA_CAS BASE_MIR BASE_ARR GATE_OPA GATE_VI DUMP_OUT DUMP_IN
++ D_S0 D_S1 D_S2 D_S3 D_S4 D_S5 D_S6 D_B0 D_B1 D_B2 D_B3 D_B4
++ STEER_S0 STEER_S1 STEER_S2 STEER_S3 STEER_S4 STEER_S5 STEER_S6 STEER_B0 STEER_B1 STEER_B2 STEER_B3 STEER_B4
 
 * LOGIC INPUT BUFFERS
 XBEN en_l EN VDDL VSS sg13g2_buf_1
@@ -29,14 +32,14 @@ XLEN VDD VSS en_l en_h enb_h en_shifter
 XLPRE VDD VSS VDDL pre_l pre_h preb_h level_shifter
 
 * REFERENCE
-XSB VDD VSS ib_opamp ib_replica en_h start_bias
+XBIAS VDD VSS ib_opamp ib_replica en_h start_bias
 XOPA VDD VSS VREF s GATE_OPA ib_opamp en_h enb_h vi_opamp
 XVI VDD VSS VSSR GATE_VI s NODEA_VI ib_opamp ib_buf ib_helper ib_vcas en_h enb_h vi_stage
 XVCAS VDD VSS ib_vcas vcas en_h enb_h vcas_bias
 
 * MIRROR, ARRAY AND CASCODES
-XMIR VDD VSS VDDL NODEA_MIR BASE_MIR ib_helper en_h enb_h npn_mirror
-XPRE VDD VSS NODEA_MIR ib_replica preb_h nodea_precharge
+XMIR VDD VSS VDDL NODEA_MIR BASE_MIR nodea_comp ib_helper en_h enb_h npn_mirror
+XPRE VDD VSS NODEA_MIR nodea_comp ib_replica pre_h preb_h nodea_precharge
 XARR BASE_ARR c_ref c_s0 c_s1 c_s2 c_s3 c_s4 c_s5 c_s6 c_b0 c_b1 c_b2 c_b3 c_b4 VSS npn_array
 XCAS vcas c_ref c_s0 c_s1 c_s2 c_s3 c_s4 c_s5 c_s6 c_b0 c_b1 c_b2 c_b3 c_b4
 + NODEA_CAS d_s0 d_s1 d_s2 d_s3 d_s4 d_s5 d_s6 d_b0 d_b1 d_b2 d_b3 d_b4 VSS cascodes
@@ -45,18 +48,18 @@ XCAS vcas c_ref c_s0 c_s1 c_s2 c_s3 c_s4 c_s5 c_s6 c_b0 c_b1 c_b2 c_b3 c_b4
 XBC VDD VSS NODEA_MIR ib_helper enb_h base_cancel
 
 * STEERING
-XST0 VDD VSS VDDL s0_l en_h d_s0 IOUT DUMP_IN steer
-XST1 VDD VSS VDDL s1_l en_h d_s1 IOUT DUMP_IN steer
-XST2 VDD VSS VDDL s2_l en_h d_s2 IOUT DUMP_IN steer
-XST3 VDD VSS VDDL s3_l en_h d_s3 IOUT DUMP_IN steer
-XST4 VDD VSS VDDL s4_l en_h d_s4 IOUT DUMP_IN steer
-XST5 VDD VSS VDDL s5_l en_h d_s5 IOUT DUMP_IN steer
-XST6 VDD VSS VDDL s6_l en_h d_s6 IOUT DUMP_IN steer
-XSB0 VDD VSS VDDL b0_l en_h d_b0 IOUT DUMP_IN steer
-XSB1 VDD VSS VDDL b1_l en_h d_b1 IOUT DUMP_IN steer
-XSB2 VDD VSS VDDL b2_l en_h d_b2 IOUT DUMP_IN steer
-XSB3 VDD VSS VDDL b3_l en_h d_b3 IOUT DUMP_IN steer
-XSB4 VDD VSS VDDL b4_l en_h d_b4 IOUT DUMP_IN steer
+XST0 VDD VSS VDDL s0_l en_h STEER_S0 IOUT DUMP_IN steer
+XST1 VDD VSS VDDL s1_l en_h STEER_S1 IOUT DUMP_IN steer
+XST2 VDD VSS VDDL s2_l en_h STEER_S2 IOUT DUMP_IN steer
+XST3 VDD VSS VDDL s3_l en_h STEER_S3 IOUT DUMP_IN steer
+XST4 VDD VSS VDDL s4_l en_h STEER_S4 IOUT DUMP_IN steer
+XST5 VDD VSS VDDL s5_l en_h STEER_S5 IOUT DUMP_IN steer
+XST6 VDD VSS VDDL s6_l en_h STEER_S6 IOUT DUMP_IN steer
+XSB0 VDD VSS VDDL b0_l en_h STEER_B0 IOUT DUMP_IN steer
+XSB1 VDD VSS VDDL b1_l en_h STEER_B1 IOUT DUMP_IN steer
+XSB2 VDD VSS VDDL b2_l en_h STEER_B2 IOUT DUMP_IN steer
+XSB3 VDD VSS VDDL b3_l en_h STEER_B3 IOUT DUMP_IN steer
+XSB4 VDD VSS VDDL b4_l en_h STEER_B4 IOUT DUMP_IN steer
 
 * DUMP BUFFER
 XDB VDD VSS IOUT DUMP_IN DUMP_OUT ib_buf en_h enb_h dump_buffer
@@ -71,5 +74,7 @@ XCWV vcas VSS cparasitic c=100f
 
 .subckt zarva_ladder_core VDD VSS VDDL VSSR VREF IOUT EN PRE S0 S1 S2 S3 S4 S5 S6 B0 B1 B2 B3 B4 VDD_OK
 XCORE VDD VSS VDDL VSSR VREF IOUT EN PRE S0 S1 S2 S3 S4 S5 S6 B0 B1 B2 B3 B4 VDD_OK
-+ nodea nodea nodea base base gate gate dump dump zarva_ladder_core_open
++ nodea nodea nodea base base gate gate dump dump
++ d_s0 d_s1 d_s2 d_s3 d_s4 d_s5 d_s6 d_b0 d_b1 d_b2 d_b3 d_b4
++ d_s0 d_s1 d_s2 d_s3 d_s4 d_s5 d_s6 d_b0 d_b1 d_b2 d_b3 d_b4 zarva_ladder_core_open
 .ends zarva_ladder_core

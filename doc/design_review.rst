@@ -112,3 +112,212 @@ their entry in ``signoff/pending``.
      - The hold is dropped; node A is pulled to VSS in power-down. The
        sequencer drives PRE, level-shifted to ``vi_stage``'s PREB.
      - ``wake``; ``pd`` prints the VDDL current (``ivddl_na``)
+
+Review of the first landing
+---------------------------
+
+The first landing was read as netlists and waveforms: the wake bench at slow
+with its inner nodes saved, the clean-clone CI logs, every cell and bench, and
+runs at corner crossings. Each row was seen in a simulation or in the files.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - Wake at slow took 2.88 us: the op-amp biased from the loop's own
+       current started late, the precharge pulse (five copies of a reference
+       still starting) under-delivered at slow and over-delivered at tt and
+       fast, and the lead network's slow mode was 145 ns.
+     - blocks wake
+     - Start bias that needs no loop current (``start_bias``) for the op-amp
+       and the precharge; node A precharged by a source follower to a
+       replica level that errs low (``nodea_precharge``), during PRE from EN;
+       lead network retuned; WAKE_CYCLES 8.
+     - ``wake`` at every corner, printing each phase; rows
+       ``wake_slow_high_supply`` and ``wake_fast_low_supply``; ``make
+       crossings``
+   * - R12
+     - READY rose 8.6 us before the end of a 10 us VDD ramp with PD low.
+     - degrades the pin contract
+     - ``vdd_monitor`` (trip 2.43 to 2.59 V over the corners and crossings)
+       and a 32-period power-good count in the sequencer, which holds EN
+       until VDD has been valid that long.
+     - ``supply_ramp`` (``ready_after_supply``), ``vdd_monitor``
+       (``vdd_monitor_trip``), the sequencer testbench
+   * - R13
+     - The unary error was the helper's base current: 0.51 % at tt, 1.29 %
+       at tt process with wcs bipolars, 85 C and 2.7 V.
+     - blocks unary at a crossing
+     - Replica of the helper at its emitter current whose base current is
+       mirrored into node A (``base_cancel``).
+     - ``unary`` at every corner; row ``unary_slow_hot``
+   * - R14
+     - The start-up bench could not see a slow start: EN followed the ramp
+       and node A was an ideal source.
+     - false figure on startup
+     - The bench ramps VDD with EN low, then releases EN with the whole core
+       as node A's load, and times from the EN edge; the ramp with EN high is
+       printed (``ramp_settle_us``).
+     - ``startup`` at every corner
+   * - R15
+     - The level shifter was ratioed against VDD: 76 ns for the 127 to 128
+       step at ss, -40 C, 3.6 V, VDDL 1.08 V.
+     - risks step
+     - See ``level_shifter``: no PMOS ratio fights the rising edge.
+     - ``step`` at every corner; rows ``step_slow_high_supply`` and
+       ``function_slow_high_supply``
+   * - R16
+     - unary and the loop benches simulated a second copy of the core's
+       wiring.
+     - degrades every figure's meaning
+     - One netlist: ``zarva_ladder_core_open`` carries the loop and group
+       lines as ports, and ``zarva_ladder_core`` is an instance of it with
+       those ports joined.
+     - every bench includes ``cells/zarva_ladder_core.spice``
+   * - R17
+     - CI took 58 minutes; the 83 dnl runs were two thirds of it.
+     - degrades the CI aim
+     - The dnl bench reads all twelve group currents at one operating point
+       through ammeters on the group lines and checks the output current at
+       code 127 against their sum (``steering_error_lsb``).
+     - ``doc/bench_times.rst`` and one timed clean-clone CI run
+
+Reading of the plan's changes
+-----------------------------
+
+The plan's changes after the first landing and the array plan were read once
+each by an independent reviewer, given only the specification and the changed
+plan, before they were built. R18 to R22 come from the reading of the plan's
+sections; W1 to W7 from the reading of the concrete wake-up path, and A1 to A6
+from the reading of the concrete array plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - The extracted array as signoff writes it has the kit's default
+       selft=1 on every npn13G2 and keeps the all-VSS dummies.
+     - risks every extracted row at slow
+     - The project's own copy of the extraction with selft=0 added and the
+       dummies dropped (``layout/extracted_array.py``), with a test.
+     - ``tests/test_array_extraction.py``; extracted rows at slow
+   * - R19
+     - BASE within 1 mV is a 5 % current error at -40 C; the milestone must
+       be 0.1 mV, and the slow mode at most 60 ns.
+     - risks wake
+     - Milestone at 0.1 mV; lead network retuned.
+     - ``wake`` (``base_01mv_us``), ``mirror_loop``
+   * - R20
+     - A base-current cancellation mirror at 15 to 40 nA is slow to wake if
+       its gate rests at VDD; a replica collector on VDD at node-A base level
+       adds avalanche current.
+     - risks wake and unary
+     - The cancellation gate is pulled to VSS in power-down and rises within
+       tens of ns; the replica's VCB is the VSG of a wide diode PMOS.
+     - ``wake``, ``unary`` and ``unary_slow_hot``
+   * - R21
+     - Row wiring over 54 rows gives 1.3 to 6.9 pF on a group line, against
+       0.1 pF assumed on C_REF.
+     - degrades mirror loop margin
+     - The layout script prints each net's wire capacitance; C_REF and BASE
+       get their own spacing.
+     - ``mirror_loop`` and ``wake`` at slow on the extracted array
+   * - R22
+     - One device moved from B4 to S3 shifts 0.1 LSB, which array_dnl cannot
+       see; a broken pair that keeps counts is seen by nothing.
+     - degrades the layout's verification
+     - The layout script prints each group's centroid offset and second
+       moment, and a test fails an off-centre group; the planted layout fault
+       moves a whole unit.
+     - ``tests/test_npn_array_layout.py``; the layout fault
+   * - W1
+     - A long PMOS diode at 15 to 40 nA runs at 0.62 to 0.98 V of VSG, so the
+       replica's VCB is high enough for avalanche to lower its base current
+       (0.48 % residual at ss, wcs, 85 C, 2.7 V).
+     - degrades unary
+     - Wide, short diode PMOS in ``base_cancel``.
+     - ``unary`` and ``unary_slow_hot``
+   * - W2
+     - A matched precharge follower still sources its replica current at the
+       replica level, so node A ends 5 to 27 mV high, and the start-bias
+       spread moves the replica by 28 to 43 mV.
+     - risks the node-A and BASE milestones
+     - Replica offset low on purpose; follower no larger than the replica
+       device.
+     - ``wake`` (node A and BASE at the end of PRE)
+   * - W3
+     - With WAKE_CYCLES 10 the code loads 1.5 us after release.
+     - degrades wake margin
+     - WAKE_CYCLES 8.
+     - ``wake`` (``load_us``), the sequencer testbench
+   * - W4
+     - BASE within 0.1 mV needs the reference within 0.3 to 0.5 %, not 1 %.
+     - degrades the budget's validity
+     - The wake bench prints the reference within 0.3 % as well.
+     - ``wake`` (``iref_03pct_us``)
+   * - W5
+     - With EN free to rise during a ramp, PRE runs while VDD is near 0.1 V;
+       a low monitor threshold lets READY rise below 2.7 V on slow ramps.
+     - risks READY while the block cannot work
+     - EN is held until the power-good count completes; the monitor's trip
+       point sits between 2.43 and 2.59 V. READY can still rise below 2.7 V on
+       a ramp slower than about 4 us from 2.5 to 2.7 V; the pin table says so.
+     - ``supply_ramp``, ``vdd_monitor``
+   * - W6
+     - RST_N clears the power-good count, so the first wake after reset waits
+       up to 4.5 us for it.
+     - risks wake after reset
+     - Kept: the count guards the first power-up; the pin table asks for
+       4.5 us between RST_N and the first PD release.
+     - the sequencer testbench (reset with PD high, then release)
+   * - W7
+     - The cancellation mirror's output PMOS conducts microamperes in
+       power-down if only the diode leg is switched.
+     - blocks pd_current
+     - Both legs behind the EN switch; the gate pulled to VSS.
+     - ``pd`` and ``pd_rails``
+   * - A1
+     - A tie ring only around the array leaves the centre 188 um from a
+       substrate tie; the kit cell's own ring is not contacted.
+     - blocks LU.b
+     - Every cell's ring contacted to VSS under a Metal1 VSS line.
+     - the layout script's tie distance and the kit's DRC through signoff
+   * - A2
+     - Magic names the layout cell's subcircuit npn13G2, which replaces the
+       kit's model in ngspice.
+     - blocks every extracted row
+     - The kit cell is copied under a name of the project's own.
+     - ``array`` bench on the extracted netlist
+   * - A3
+     - Thirteen collector lines, BASE and VSS do not fit a row on Metal1 and
+       Metal2; a BASE line through a dummy's base shorts it.
+     - blocks the wiring as planned
+     - Collector lines on Metal3, straps on Metal4, BASE routed around dummies.
+     - DRC and LVS through signoff; layout test (no dummy on BASE)
+   * - A4
+     - LVS may pass the planted fault on properties alone.
+     - risks the layout fault's catch
+     - The fault is caught by array_dnl as well as LVS.
+     - ``signoff run signoff/npn_array.toml`` (fault entry)
+   * - A5
+     - 3,136 emitters against the kit's recommended 4,000 a chip.
+     - risks chip-level DRC
+     - Stated in the datasheet.
+     - none in the macro's own checks
+   * - A6
+     - A transient of the extracted array costs about 42 ms a time point.
+     - risks the CI aim
+     - The array and dnl benches are single operating points.
+     - ``doc/bench_times.rst``

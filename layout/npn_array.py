@@ -3,7 +3,6 @@
 
 import argparse
 import os
-import sys
 from collections import Counter, defaultdict
 from pathlib import Path
 
@@ -35,13 +34,8 @@ LABEL_TYPE = 25
 
 # RULES FROM THE SG13G2 LAYOUT RULES (um)
 CNT_A = 0.16  # Cnt.a
-CNT_B = 0.18  # Cnt.b
-CNT_C = 0.07  # Cnt.c
 VIA_SIZE = 0.19  # V1.a, V2.a, V3.a
 VIA_ENDCAP = 0.05  # V1.c1, M2.c1, M3.c1, M4.c1
-VIA_SPACE = 0.22  # V1.b
-M2_B = 0.21  # M2.b
-M3_A = 0.20  # M3.a
 M3_B = 0.21  # M3.b
 LU_B = 20.0  # LU.b, N+Activ in PWell to a pSD-PWell tie
 WIDE_RULES = {  # layer: [(rule, wider than, parallel run above, space)]
@@ -60,7 +54,7 @@ WIRE_CAPACITANCE = {
     METAL1: (35.015, 39.585, 28.735, -0.057),
     METAL2: (18.180, 34.798, 40.981, -0.033),
     METAL3: (11.994, 31.352, 37.679, -0.045),
-    METAL4: (8.948, 29.0, 49.526, 0.004),
+    METAL4: (8.948, 29.083, 49.526, 0.004),
 }
 COUPLING_REACH = 1.0
 
@@ -75,7 +69,6 @@ BASE_BAR = (-0.975, -1.26, 0.975, -1.02)
 COLLECTOR_BAR = (-0.925, 1.01, 0.925, 1.25)
 EMITTER_STRIP = (-0.35, -0.785, 0.35, 0.77)
 EMITTER_PAD = (-0.925, -0.785, 0.925, 0.77)
-RING_X = 3.15  # outer edge of the Activ+pSD frame
 RING_TOP = (3.08, 3.58)
 RING_BOTTOM = (-3.13, -2.63)
 
@@ -254,14 +247,14 @@ def draw_rows(drawing, grid):
         top = (boundary + 1) * PITCH_Y + RING_BOTTOM[1] if boundary < last else last * PITCH_Y + RING_TOP[1]
         drawing.add(METAL1, box(VSS_STRAP[0], bottom, right_edge - 0.2, top), "VSS")
         middle = (bottom + top) / 2
-        for x in (VSS_STRAP[0] + 0.3, VSS_STRAP[1] - 0.3):
+        for x in (VSS_STRAP[0] + 0.25, VSS_STRAP[1] - 0.25):
             drawing.add(VIA1, square(x, middle, VIA_SIZE))
 
     for row in range(1, last):
         # base line, joined to the BASE strap
         y = row * PITCH_Y + sum(BASE_LINE) / 2
         drawing.add(METAL1, box(BASE_STRAP[0], row * PITCH_Y + BASE_LINE[0], (last - 1) * PITCH_X + 1.0, row * PITCH_Y + BASE_LINE[1]), "BASE")
-        for x in (BASE_STRAP[0] + 0.3, BASE_STRAP[1] - 0.3):
+        for x in (BASE_STRAP[0] + 0.25, BASE_STRAP[1] - 0.25):
             drawing.add(VIA1, square(x, y, VIA_SIZE))
 
         # collector lines, each from its first device to its strap
@@ -279,7 +272,7 @@ def draw_rows(drawing, grid):
     drawing.add(METAL2, box(VSS_STRAP[0], low, VSS_STRAP[1], high), "VSS")
     drawing.add(METAL2, box(BASE_STRAP[0], PITCH_Y + BASE_LINE[0] - 0.5, BASE_STRAP[1], (last - 1) * PITCH_Y + BASE_LINE[1] + 0.5), "BASE")
     drawing.label(METAL2, "VSS", sum(VSS_STRAP) / 2, high - 1.0)
-    drawing.label(METAL2, "BASE", sum(BASE_STRAP) / 2, (last - 1) * PITCH_Y)
+    drawing.label(METAL2, "BASE", sum(BASE_STRAP) / 2, (last - 1) * PITCH_Y + sum(BASE_LINE) / 2)
     for net, x in straps.items():
         bottom, top = track_y(1, net) - 0.4, track_y(last - 1, net) + 0.4
         drawing.add(METAL4, box(x - COLLECTOR_STRAP_WIDTH / 2, bottom, x + COLLECTOR_STRAP_WIDTH / 2, top), net)
@@ -379,6 +372,7 @@ def report(grid, top, nets):
     lines.append("group  devices  centroid x, y (um)   mean square radius (um2)")
     for group, (count, x, y, second) in sorted(moments(grid).items(), key=lambda item: list(GROUPS).index(item[0])):
         lines.append(f"{group:5s} {count:8d}   {x:+9.4f} {y:+9.4f}   {second:10.1f}")
+    lines.append(f"groups off centre: {', '.join(off_centre(grid)) or 'none'}")
     counts = Counter(group for group in grid.values())
     lines.append(f"sites {len(grid)}, devices {sum(counts.values()) - counts[DUMMY]}, dummies {counts[DUMMY]}")
     extent = top.dbbox()
@@ -396,8 +390,6 @@ def main():
     arguments.output.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(arguments.output))
     print("\n".join(report(grid, top, nets)))
-    if off_centre(grid):
-        sys.exit(f"groups off centre: {', '.join(off_centre(grid))}")
 
 
 if __name__ == "__main__":

@@ -207,7 +207,12 @@ def test_control_matrix_rows():
     assert rows[5].tolist() == [1] * 12
 
 
-def test_walk_sum_reaches_every_code():
-    weights = np.array([1, 2, 4, 8, 16] + [32] * 7, dtype=float)
-    walk = [float(linearity.control_matrix([code])[0] @ weights) for code in linearity.WALK_CODES]
-    assert linearity.currents_from_walk(walk).tolist() == list(range(256))
+def test_control_sum_reaches_every_code():
+    weights = [1, 2, 4, 8, 16] + [32] * 7
+    assert linearity.currents_from_controls(weights).tolist() == list(range(256))
+
+
+@pytest.mark.parametrize("controls", [[1.0] * 11, [1.0] * 11 + [float("nan")]])
+def test_control_sum_refuses_bad_controls(controls):
+    with pytest.raises(linearity.InputError):
+        linearity.currents_from_controls(controls)

@@ -30,9 +30,9 @@ def figures(completed, names):
     return {name: float(value) for name, value in (line.split(" = ") for line in lines)}
 
 
-WALK_CODES = [0, 255, 254, 252, 248, 240, 224, 192, 191, 160, 128, 127, 96, 64, 32]
 CONTROLS = ["B0", "B1", "B2", "B3", "B4", "S0", "S1", "S2", "S3", "S4", "S5", "S6"]
-DNL_NAMES = DNL_NAMES + ["superposition_error_lsb"]
+DNL_NAMES = DNL_NAMES + ["steering_error_lsb"]
+CHECK_CODE = 127
 
 
 def controls_on(code):
@@ -41,14 +41,14 @@ def controls_on(code):
     return binary + thermometer
 
 
-def write_walk(directory, errors, lsb=LSB, codes=WALK_CODES, shifts=None):
-    """Walk file as the dnl bench writes it: code and current, one row a visit."""
-    weights = {name: (2 ** index if index < 5 else 32) + errors.get(name, 0.0) for index, name in enumerate(CONTROLS)}
-    currents = [OFFSET + lsb * sum(weights[name] for name in controls_on(code)) for code in codes]
-    for row, shift in (shifts or {}).items():
-        currents[row] += shift * lsb
-    lines = [f"{code} {current:.10e}" for code, current in zip(codes, currents)]
-    (directory / "dnl_walk.txt").write_text("\n".join(lines) + "\n")
+def write_controls(directory, errors, lsb=LSB, output_shift=0.0, rows=None):
+    """Control file as the dnl bench writes it: rows 0 to 11 the control currents, row 12 the output at code 127."""
+    weights = [(2 ** index if index < 5 else 32) + errors.get(name, 0.0) for index, name in enumerate(CONTROLS)]
+    output = lsb * (sum(weights[CONTROLS.index(name)] for name in controls_on(CHECK_CODE)) + output_shift)
+    currents = [lsb * weight for weight in weights] + [output]
+    order = rows if rows is not None else range(len(currents))
+    lines = [f"{row} {currents[row]:.10e}" for row in order]
+    (directory / "dnl_controls.txt").write_text("\n".join(lines) + "\n")
 
 
 def staircase(step_errors):
@@ -77,39 +77,48 @@ def write_pattern(directory, errors, lsb=LSB):
                                "inl_abs_max_lsb": 0.5, "lsb_na": 100.0}),
 ])
 def test_dnl_post_known(tmp_path, errors, expected):
-    write_walk(tmp_path, errors)
+    write_controls(tmp_path, errors)
     values = figures(run_post("dnl_post", tmp_path), DNL_NAMES)
     for name, value in expected.items():
         assert values[name] == pytest.approx(value, abs=1e-4), name
-    assert values["superposition_error_lsb"] == pytest.approx(0.0, abs=1e-4)
+    assert values["steering_error_lsb"] == pytest.approx(0.0, abs=1e-4)
 
 
 def test_dnl_post_backward_step(tmp_path):
-    write_walk(tmp_path, {"S3": -1.3, "S6": 1.3})
+    write_controls(tmp_path, {"S3": -1.3, "S6": 1.3})
     values = figures(run_post("dnl_post", tmp_path), DNL_NAMES)
     assert values["dnl_min_lsb"] == pytest.approx(-1.3, abs=1e-4)
     assert values["step_min_na"] == pytest.approx(-30.0, abs=1e-3)
 
 
 def test_dnl_post_double_lsb(tmp_path):
-    write_walk(tmp_path, {}, lsb=2 * LSB)
+    write_controls(tmp_path, {}, lsb=2 * LSB)
     values = figures(run_post("dnl_post", tmp_path), DNL_NAMES)
     assert values["lsb_na"] == pytest.approx(200.0, abs=1e-3)
     assert values["step_min_na"] == pytest.approx(200.0, abs=1e-3)
     assert values["dnl_abs_max_lsb"] == pytest.approx(0.0, abs=1e-4)
 
 
-@pytest.mark.parametrize("shifts, expected", [({8: 0.3, 11: -0.1}, 0.3), ({8: -0.1, 11: 0.3}, 0.3)])
-def test_dnl_post_superposition_check(tmp_path, shifts, expected):
-    write_walk(tmp_path, {}, shifts=shifts)
+@pytest.mark.parametrize("shift", [0.3, -0.3])
+def test_dnl_post_steering_check(tmp_path, shift):
+    write_controls(tmp_path, {}, output_shift=shift)
     values = figures(run_post("dnl_post", tmp_path), DNL_NAMES)
-    assert values["superposition_error_lsb"] == pytest.approx(expected, abs=1e-4)
+    assert values["steering_error_lsb"] == pytest.approx(0.3, abs=1e-4)
     assert values["dnl_abs_max_lsb"] == pytest.approx(0.0, abs=1e-4)
 
 
-@pytest.mark.parametrize("codes", [WALK_CODES[:-1], WALK_CODES[:9] + WALK_CODES[10:], WALK_CODES[:9] + [WALK_CODES[10], WALK_CODES[9]] + WALK_CODES[11:]])
-def test_dnl_post_codes_wrong(tmp_path, codes):
-    write_walk(tmp_path, {}, codes=codes)
+def test_dnl_post_rows_in_any_order(tmp_path):
+    write_controls(tmp_path, {"S2": 0.6, "S5": -0.6}, rows=list(reversed(range(13))))
+    values = figures(run_post("dnl_post", tmp_path), DNL_NAMES)
+    assert values["dnl_min_lsb"] == pytest.approx(-0.6, abs=1e-4)
+
+
+@pytest.mark.parametrize("rows", [list(range(12)), list(range(13)) + [5], list(range(12)) + [13], list(range(1, 14))])
+def test_dnl_post_rows_wrong(tmp_path, rows):
+    write_controls(tmp_path, {}, rows=[row for row in rows if row < 13])
+    if 13 in rows:
+        with (tmp_path / "dnl_controls.txt").open("a") as handle:
+            handle.write("13 1.0e-06\n")
     completed = run_post("dnl_post", tmp_path)
     assert completed.returncode != 0
     assert "dnl_post:" in completed.stderr
@@ -117,8 +126,8 @@ def test_dnl_post_codes_wrong(tmp_path, codes):
 
 
 def test_dnl_post_garbled(tmp_path):
-    write_walk(tmp_path, {})
-    path = tmp_path / "dnl_walk.txt"
+    write_controls(tmp_path, {})
+    path = tmp_path / "dnl_controls.txt"
     lines = path.read_text().splitlines()
     lines[10] = lines[10].replace("e-", "e_", 1)
     path.write_text("\n".join(lines) + "\n")

@@ -145,17 +145,11 @@ def format_figure(name, value):
     return f"{name} = {value:.4f}"
 
 
-# CODE WALK
+# CONTROLS
 
-# Codes in the order that the dnl bench visits them. Code 0 is the settled start;
-# from full scale the binary controls, then the segments, turn off one at a time,
-# so every control current is measured at a high code, where the output settles
-# fast. Codes 191 and 127, each a carry of six controls, check superposition.
-WALK_CODES = (0, 255, 254, 252, 248, 240, 224, 192, 191, 160, 128, 127, 96, 64, 32)
-CHECK_ROWS = (8, 11)
-DESCENT_ROWS = tuple(row for row in range(len(WALK_CODES)) if row not in CHECK_ROWS)
 BINARY_BITS = 5
 SEGMENTS = 7
+CONTROL_COUNT = BINARY_BITS + SEGMENTS
 
 
 def control_matrix(codes):
@@ -166,39 +160,20 @@ def control_matrix(codes):
     return np.hstack([binary, thermometer]).astype(float)
 
 
-def walk_currents(codes, currents):
-    """Currents of the walk, whose codes must be exactly WALK_CODES in that order."""
-    codes = integer_codes(codes)
-    currents = np.asarray(currents, dtype=float)
-    if len(codes) != len(WALK_CODES):
-        raise InputError(f"expected {len(WALK_CODES)} walk rows, got {len(codes)}")
-    wrong = np.flatnonzero(codes != np.array(WALK_CODES))
-    if wrong.size:
-        raise InputError(f"row {wrong[0] + 1} holds code {codes[wrong[0]]}, expected {WALK_CODES[wrong[0]]}")
-    if not np.all(np.isfinite(currents)):
-        raise InputError("current not finite")
-    return currents
-
-
-def control_currents(walk):
-    """Current that each control adds, B0 to B4 then S0 to S6, from the descent."""
-    level = {WALK_CODES[row]: walk[row] for row in DESCENT_ROWS}
-    binary = [level[256 - 2 ** bit] - level[256 - 2 ** (bit + 1)] for bit in range(BINARY_BITS)]
-    thermometer = [level[32 * (segment + 1)] - level[32 * segment] for segment in range(SEGMENTS)]
-    return np.array(binary + thermometer)
-
-
-def currents_from_walk(walk):
+def currents_from_controls(controls, zero_current=0.0):
     """All 256 code currents as the code-0 current plus the currents of the controls that are on."""
-    walk = np.asarray(walk, dtype=float)
-    return walk[0] + control_matrix(np.arange(CODE_COUNT)) @ control_currents(walk)
+    controls = np.asarray(controls, dtype=float)
+    if controls.shape != (CONTROL_COUNT,):
+        raise InputError(f"expected {CONTROL_COUNT} control currents, got {controls.size}")
+    if not np.all(np.isfinite(controls)) or not np.isfinite(zero_current):
+        raise InputError("current not finite")
+    return zero_current + control_matrix(np.arange(CODE_COUNT)) @ controls
 
 
-def superposition_error(walk, lsb):
-    """Largest difference, in LSB, between the check codes as measured and as summed."""
-    walk = np.asarray(walk, dtype=float)
-    predicted = currents_from_walk(walk)
-    return float(max(abs(walk[row] - predicted[WALK_CODES[row]]) for row in CHECK_ROWS) / lsb)
+def read_controls(path, extra=0):
+    """Control currents B0 to B4 and S0 to S6 as rows 0 to 11, then any extra rows, each exactly once."""
+    indices, currents = read_columns(path)
+    return currents_by_code(indices, currents, np.arange(CONTROL_COUNT + extra))
 
 
 # POST SCRIPTS
