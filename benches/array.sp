@@ -11,11 +11,13 @@ zarva-ladder array: group currents of the npn array alone, base line driven by i
 RREF vref_source vref 1k
 VRSS vssr 0 0
 
-* ENABLE
+* ENABLE, PRECHARGE OFF
 VEN en_source 0 {vdd}
 REN en_source en 1k
 VENB enb_source 0 0
 RENB enb_source enb 1k
+VPRE pre_source 0 0
+RPRE pre_source pre 1k
 VPREB preb_source 0 {vdd}
 RPREB preb_source preb 1k
 
@@ -24,8 +26,8 @@ XBIAS vdd 0 ib_opamp ib_replica en start_bias
 XOPA vdd 0 vref s gate ib_opamp en enb vi_opamp
 XVI vdd 0 vssr gate s nodea ib_opamp ib_buf ib_helper ib_vcas en enb vi_stage
 XVCAS vdd 0 ib_vcas vcas en enb vcas_bias
-XMIR vdd 0 vddl nodea base ib_helper en enb npn_mirror
-XPRE vdd 0 nodea ib_replica preb nodea_precharge
+XMIR vdd 0 vddl nodea base comp ib_helper en enb npn_mirror
+XPRE vdd 0 nodea comp ib_replica pre preb nodea_precharge
 XBC vdd 0 nodea ib_helper enb base_cancel
 XARR base c_ref c_s0 c_s1 c_s2 c_s3 c_s4 c_s5 c_s6 c_b0 c_b1 c_b2 c_b3 c_b4 0 npn_array
 XCAS vcas c_ref c_s0 c_s1 c_s2 c_s3 c_s4 c_s5 c_s6 c_b0 c_b1 c_b2 c_b3 c_b4

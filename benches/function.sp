@@ -7,16 +7,16 @@ zarva-ladder function: ascending code pattern through the sequencer
 
 * PATTERN 0, 1, 31, 32, 127, 128, 200, 255, CHANGED BETWEEN CLOCK EDGES
 * The codes load once VDD has been valid for the sequencer's count, about
-* 5.6 us in. Code 1 after code 0 is held 2 us, because the load runs in weak
+* 9.6 us in. Code 1 after code 0 is held 2 us, because the load runs in weak
 * inversion there; every other code is held 0.5 us.
-VC0 code0_source 0 PWL(0 0 6.25u 0 6.251u {vddl} 8.75u {vddl} 8.751u 0 9.25u 0 9.251u {vddl} 9.75u {vddl} 9.751u 0 10.75u 0 10.751u {vddl})
-VC1 code1_source 0 PWL(0 0 8.25u 0 8.251u {vddl} 8.75u {vddl} 8.751u 0 9.25u 0 9.251u {vddl} 9.75u {vddl} 9.751u 0 10.75u 0 10.751u {vddl})
-VC2 code2_source 0 PWL(0 0 8.25u 0 8.251u {vddl} 8.75u {vddl} 8.751u 0 9.25u 0 9.251u {vddl} 9.75u {vddl} 9.751u 0 10.75u 0 10.751u {vddl})
-VC3 code3_source 0 PWL(0 0 8.25u 0 8.251u {vddl} 8.75u {vddl} 8.751u 0 9.25u 0 9.251u {vddl} 9.75u {vddl} 9.751u 0 10.25u 0 10.251u {vddl})
-VC4 code4_source 0 PWL(0 0 8.25u 0 8.251u {vddl} 8.75u {vddl} 8.751u 0 9.25u 0 9.251u {vddl} 9.75u {vddl} 9.751u 0 10.75u 0 10.751u {vddl})
-VC5 code5_source 0 PWL(0 0 8.75u 0 8.751u {vddl} 9.75u {vddl} 9.751u 0 10.75u 0 10.751u {vddl})
-VC6 code6_source 0 PWL(0 0 9.25u 0 9.251u {vddl} 9.75u {vddl} 9.751u 0 10.25u 0 10.251u {vddl})
-VC7 code7_source 0 PWL(0 0 9.75u 0 9.751u {vddl})
+VC0 code0_source 0 PWL(0 0 10.25u 0 10.251u {vddl} 12.75u {vddl} 12.751u 0 13.25u 0 13.251u {vddl} 13.75u {vddl} 13.751u 0 14.75u 0 14.751u {vddl})
+VC1 code1_source 0 PWL(0 0 12.25u 0 12.251u {vddl} 12.75u {vddl} 12.751u 0 13.25u 0 13.251u {vddl} 13.75u {vddl} 13.751u 0 14.75u 0 14.751u {vddl})
+VC2 code2_source 0 PWL(0 0 12.25u 0 12.251u {vddl} 12.75u {vddl} 12.751u 0 13.25u 0 13.251u {vddl} 13.75u {vddl} 13.751u 0 14.75u 0 14.751u {vddl})
+VC3 code3_source 0 PWL(0 0 12.25u 0 12.251u {vddl} 12.75u {vddl} 12.751u 0 13.25u 0 13.251u {vddl} 13.75u {vddl} 13.751u 0 14.25u 0 14.251u {vddl})
+VC4 code4_source 0 PWL(0 0 12.25u 0 12.251u {vddl} 12.75u {vddl} 12.751u 0 13.25u 0 13.251u {vddl} 13.75u {vddl} 13.751u 0 14.75u 0 14.751u {vddl})
+VC5 code5_source 0 PWL(0 0 12.75u 0 12.751u {vddl} 13.75u {vddl} 13.751u 0 14.75u 0 14.751u {vddl})
+VC6 code6_source 0 PWL(0 0 13.25u 0 13.251u {vddl} 13.75u {vddl} 13.751u 0 14.25u 0 14.251u {vddl})
+VC7 code7_source 0 PWL(0 0 13.75u 0 13.751u {vddl})
 
 * POWER-DOWN RELEASED EARLY
 VPD pd_source 0 PWL(0 {vddl} 0.1u {vddl} 0.101u 0)
@@ -24,16 +24,16 @@ RPD pd_source pd 1k
 
 .control
 save i(VLOAD)
-tran 10n 11.25u 0 50n uic
-meas tran code_0 find i(VLOAD) at=6.24u
-meas tran code_1 find i(VLOAD) at=8.24u
-meas tran code_31 find i(VLOAD) at=8.74u
-meas tran code_32 find i(VLOAD) at=9.24u
-meas tran code_127 find i(VLOAD) at=9.74u
-meas tran code_128 find i(VLOAD) at=10.24u
-meas tran code_200 find i(VLOAD) at=10.74u
-meas tran code_255 find i(VLOAD) at=11.24u
-meas tran code_1_at_1us find i(VLOAD) at=7.25u
+tran 10n 15.25u 0 50n uic
+meas tran code_0 find i(VLOAD) at=10.24u
+meas tran code_1 find i(VLOAD) at=12.24u
+meas tran code_31 find i(VLOAD) at=12.74u
+meas tran code_32 find i(VLOAD) at=13.24u
+meas tran code_127 find i(VLOAD) at=13.74u
+meas tran code_128 find i(VLOAD) at=14.24u
+meas tran code_200 find i(VLOAD) at=14.74u
+meas tran code_255 find i(VLOAD) at=15.24u
+meas tran code_1_at_1us find i(VLOAD) at=11.25u
 echo "0 $&code_0" > function_codes.txt
 echo "1 $&code_1" >> function_codes.txt
 echo "31 $&code_31" >> function_codes.txt

@@ -17,14 +17,14 @@ VC7 code7_source 0 {vddl}
 
 * RELEASE 2 NS AFTER A RISING EDGE, THE SLOWEST PHASE FOR THE SYNCHRONISER
 * VDD has been valid for the sequencer's count by then.
-VPD pd_source 0 PWL(0 {vddl} 5.012u {vddl} 5.013u 0)
+VPD pd_source 0 PWL(0 {vddl} 9.012u {vddl} 9.013u 0)
 RPD pd_source pd 1k
 
 .control
 save i(VLOAD) i(VRSS) v(en_q) v(pre_q) v(s0_q) v(xdut.nodea) v(xdut.base) v(xdut.xcore.xbc.rbase)
 + v(xdut.xcore.c_ref) v(xdut.xcore.c_s0) v(xdut.xcore.c_b0)
-tran 5n 9u 0 20n uic
-let release = 5.0125u
+tran 5n 13u 0 20n uic
+let release = 9.0125u
 let last = length(i(VLOAD)) - 1
 
 * FINAL VALUES

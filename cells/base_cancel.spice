@@ -4,10 +4,10 @@
 * Collector on VDD with the base one diode drop below it keeps VCB at the diode's
 * VSG (0.2 to 0.6 V) and VCE under 1.6 V, so avalanche adds little base current.
 XQR VDD rbase remit VSS npn13G2 Nx=1 selft=0
-XMS remit IBIAS VSS VSS sg13_hv_nmos w=16u l=2u ; 12.8 uA, copies the helper sink
+XMS remit IBIAS VSS VSS sg13_hv_nmos w=16u l=2u ; same size and gate as the helper sink
 
 * BASE-CURRENT MIRROR
-XMD rbase rbase src VDD sg13_hv_pmos w=50u l=1u ; wide and short for a small VSG at 15 to 40 nA; L of 1 um keeps the output within 5 % over its VSD
+XMD rbase rbase src VDD sg13_hv_pmos w=50u l=1u ; wide for a small VSG in weak inversion; 1 um keeps the copy within 5 % over VSD
 XMO NODEA rbase src VDD sg13_hv_pmos w=50u l=1u ; 1:1 into node A
 
 * POWER-DOWN

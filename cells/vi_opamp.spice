@@ -1,7 +1,7 @@
 .subckt vi_opamp VDD VSS INP INN OUT IBIAS EN ENB
 
 * BIAS
-XMB1 IBIAS IBIAS VSS VSS sg13_hv_nmos w=4u l=2u ; takes the bias copy from vi_stage
+XMB1 IBIAS IBIAS VSS VSS sg13_hv_nmos w=4u l=2u ; takes the loop's copy and the start bias, 6.4 uA at tt
 XMB2 PBIAS IBIAS VSS VSS sg13_hv_nmos w=4u l=2u
 XMB3 PBIAS PBIAS VDD VDD sg13_hv_pmos w=8u l=2u
 

@@ -114,3 +114,72 @@ with the logic rail, the clock and RST_N valid and PD low while VDD ramps over
 before the ramp ends, at every corner. The sequencer sees only PD, RST_N and
 CLK. Until it gets a VDD-valid input, the pin table requires PD to be held
 high until VDD is within its range, and the row stays open.
+
+Supply monitor stalling at the cold corners
+-------------------------------------------
+
+The first ``vdd_monitor`` stopped with "timestep too small" at ss and sf at
+-40 C, at the moment its positive feedback (the sink that turns off once VDD
+is valid) switched. Its inner nodes carry picoamperes there, and the output
+nodes ``ok`` and ``y`` had no capacitance of their own. Wire loads of 20 fF on
+``ok`` and ``y``, which the drawn cell will have anyway, let every corner
+converge; the trip point then lies between 2.43 and 2.59 V over the three
+corners and the seven crossings (``vdd_monitor`` bench).
+
+Supply monitor tripping early while VREF ramps
+----------------------------------------------
+
+With VREF ramping together with VDD, as in the supply-ramp bench, the monitor
+reported VDD valid at 1.13 V, 3.4 us into the ramp at tt: its detector compares
+VDD with VREF plus a PMOS threshold, and its sink, biased from VREF, is off
+while VREF is low. READY then rose 1.1 us before the end of the ramp with the
+32-period power-good count. The count is now 64 periods (8 us), so READY comes
+at least 8 us after the monitor's first report whatever VREF does; with VREF
+settled the trip point stays between 2.43 and 2.59 V.
+
+Crowbar current in the level shifters with the logic rail absent
+----------------------------------------------------------------
+
+The first ``pd_rails`` run at tt drew 400 uA from VDD with VDDL at 0. Both
+inputs of every cross-coupled shifter were low, so only the PMOS on the high
+side was on, and the low side floated to 1.7 to 1.9 V by leakage, where its
+output inverter conducts from VDD to VSS. The shifter must hold both of its
+nodes in that state (see ``level_shifter``).
+
+DC operating points of the whole core
+-------------------------------------
+
+Every operating point of the whole core needs ngspice's dynamic gmin
+stepping, about 1,500 Newton iterations of 15 to 27 ms each with the
+2,870-device array. A DC sweep over supply and temperature gains nothing
+from continuation: each of its points fell back to gmin stepping as well. The
+drift bench therefore sweeps six points in all (2.7 and 3.6 V at -40, 22.5 and
+85 C) rather than a finer grid.
+
+Code walk of the dnl bench
+--------------------------
+
+A 12 us walk of 15 codes with 0.8 us holds still took 230 CPU seconds at tt
+(2,044 time points, 7,773 iterations after an operating point of 1,517), and
+its shorter holds raised the superposition error to 0.024 LSB. The bench now
+reads the twelve group currents at one operating point, code 127, through
+ammeters between the cascodes and the steering pairs, which the open core
+cell brings out as ports. DNL and INL over all 256 codes follow from the
+group currents, and the output current at code 127 checks the sum of the
+groups steered to IOUT (``steering_error_lsb``, 0.0003 LSB at tt). One run
+takes 22 s at tt.
+
+Sparse solver in the start-up bench
+-----------------------------------
+
+The start-up bench's second run, with EN high through the ramp, stopped with
+"timestep too small" at the beta helper 2.1 us into the ramp with ngspice's
+default sparse solver. With KLU it completed, and KLU was about 20 % faster on
+the old dnl walk (198 against 251 s), so every simulation now uses KLU.
+
+Supply-ramp figure negative when met
+------------------------------------
+
+``ready_early_us`` met its row only by being negative, which signoff refuses.
+The bench now prints ``ready_after_ramp_us``, the time from the end of the
+ramp to READY, against a lower limit of 0.

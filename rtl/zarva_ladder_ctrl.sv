@@ -4,7 +4,7 @@ module zarva_ladder_ctrl #(
     parameter int WAKE_CYCLES       = 8,
     parameter int PRE_START         = 0,   // wake periods before precharge
     parameter int PRE_CYCLES        = 2,
-    parameter int POWER_GOOD_CYCLES = 32   // periods of valid VDD before EN may rise
+    parameter int POWER_GOOD_CYCLES = 64   // periods of valid VDD before EN may rise
 ) (
     input  logic       clk,
     input  logic       rst_n,
