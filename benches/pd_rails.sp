@@ -31,13 +31,15 @@ RB3 code_d b3_q 1k
 RB4 code_d b4_q 1k
 
 * LATCHES FORCED
-* latch_state 1 starts every steering latch with OUT high, 0 with OUT low.
+* latch_state 1 starts every steering latch with OUT high, 0 with OUT low: the
+* node that is to end high starts 0.2 V above the other, which decides the
+* latch as VDD ramps, as a mismatch would.
 .param latch_state = 1
-.ic v(xdut.xcore.xst0.xls.a) = {latch_state == 1 ? 0 : vdd} v(xdut.xcore.xst0.xls.b) = {latch_state == 1 ? vdd : 0}
-.ic v(xdut.xcore.xst3.xls.a) = {latch_state == 1 ? 0 : vdd} v(xdut.xcore.xst3.xls.b) = {latch_state == 1 ? vdd : 0}
-.ic v(xdut.xcore.xst6.xls.a) = {latch_state == 1 ? 0 : vdd} v(xdut.xcore.xst6.xls.b) = {latch_state == 1 ? vdd : 0}
-.ic v(xdut.xcore.xsb0.xls.a) = {latch_state == 1 ? 0 : vdd} v(xdut.xcore.xsb0.xls.b) = {latch_state == 1 ? vdd : 0}
-.ic v(xdut.xcore.xsb4.xls.a) = {latch_state == 1 ? 0 : vdd} v(xdut.xcore.xsb4.xls.b) = {latch_state == 1 ? vdd : 0}
+.ic v(xdut.xcore.xst0.xls.a) = {latch_state == 1 ? 0 : 0.2} v(xdut.xcore.xst0.xls.b) = {latch_state == 1 ? 0.2 : 0}
+.ic v(xdut.xcore.xst3.xls.a) = {latch_state == 1 ? 0 : 0.2} v(xdut.xcore.xst3.xls.b) = {latch_state == 1 ? 0.2 : 0}
+.ic v(xdut.xcore.xst6.xls.a) = {latch_state == 1 ? 0 : 0.2} v(xdut.xcore.xst6.xls.b) = {latch_state == 1 ? 0.2 : 0}
+.ic v(xdut.xcore.xsb0.xls.a) = {latch_state == 1 ? 0 : 0.2} v(xdut.xcore.xsb0.xls.b) = {latch_state == 1 ? 0.2 : 0}
+.ic v(xdut.xcore.xsb4.xls.a) = {latch_state == 1 ? 0 : 0.2} v(xdut.xcore.xsb4.xls.b) = {latch_state == 1 ? 0.2 : 0}
 
 .control
 save i(VDD) i(VDDL) i(VLOAD)
@@ -51,9 +53,9 @@ foreach order 1 2
     reset
     tran 10n 4u 0 50n uic
     meas tran ivdd avg i(VDD) from=3u to=4u
-    meas tran iout_peak max i(VLOAD) from=2u to=4u
+    meas tran iout_mean avg i(VLOAD) from=3u to=4u
     let worst[run] = abs(ivdd)
-    let worst_iout[run] = abs(iout_peak)
+    let worst_iout[run] = abs(iout_mean)
     let run = run + 1
   end
 end

@@ -1,38 +1,41 @@
-zarva-ladder step: code step from 127 to 128 through the sequencer
-.include include/supplies_ramp.spi
+zarva-ladder step: code step from 127 to 128, every control changed on one edge as the sequencer loads it
+.include include/supplies.spi
 .include include/macro.spi
-.include include/ctrl_cosim.spi
-.include include/clock.spi
-.include include/code_sources.spi
 
-* CODE 127, THEN 128 AT 7.05 US, LOADED ON THE EDGE AT 7.135 US
-* EN rises only after VDD has been valid for 32 clocks (about 4.5 us), so the
-* step waits for the wake-up to settle. before_drift_na shows that it has.
-VC0 code0_source 0 PWL(0 {vddl} 7.05u {vddl} 7.051u 0)
-VC1 code1_source 0 PWL(0 {vddl} 7.05u {vddl} 7.051u 0)
-VC2 code2_source 0 PWL(0 {vddl} 7.05u {vddl} 7.051u 0)
-VC3 code3_source 0 PWL(0 {vddl} 7.05u {vddl} 7.051u 0)
-VC4 code4_source 0 PWL(0 {vddl} 7.05u {vddl} 7.051u 0)
-VC5 code5_source 0 PWL(0 {vddl} 7.05u {vddl} 7.051u 0)
-VC6 code6_source 0 PWL(0 {vddl} 7.05u {vddl} 7.051u 0)
-VC7 code7_source 0 PWL(0 0 7.05u 0 7.051u {vddl})
-
-* POWER-DOWN RELEASED EARLY
-VPD pd_source 0 PWL(0 {vddl} 0.1u {vddl} 0.101u 0)
-RPD pd_source pd 1k
+* CONTROLS
+* Code 127 from the settled start; at 100 ns S3 rises and B0 to B4 fall together,
+* as they leave the sequencer's registers on one clock edge, with 1 ns edges
+* through the bench's source impedance.
+VHIGH high_source 0 {vddl}
+VLOW low_source 0 0
+VUP up_source 0 PWL(0 0 100n 0 101n {vddl})
+VDOWN down_source 0 PWL(0 {vddl} 100n {vddl} 101n 0)
+REN high_source en_q 1k
+RPRE low_source pre_q 1k
+RS0 high_source s0_q 1k
+RS1 high_source s1_q 1k
+RS2 high_source s2_q 1k
+RS3 up_source s3_q 1k
+RS4 low_source s4_q 1k
+RS5 low_source s5_q 1k
+RS6 low_source s6_q 1k
+RB0 down_source b0_q 1k
+RB1 down_source b1_q 1k
+RB2 down_source b2_q 1k
+RB3 down_source b3_q 1k
+RB4 down_source b4_q 1k
 
 .control
-set num_threads=1
 save i(VLOAD)
-tran 5n 7.4u 0 20n uic
+tran 1n 500n 0 2n
 let iout = i(VLOAD)
 let final = iout[length(iout) - 1]
-meas tran early find i(VLOAD) at=6.5u
-meas tran before find i(VLOAD) at=7.1u
+meas tran before find i(VLOAD) at=99n
+meas tran late find i(VLOAD) at=400n
 let error = abs(iout - final)
 meas tran last_out when error=50n cross=LAST
-let settle_ns = (last_out - 7.135u) * 1e9
+let settle_ns = (last_out - 100.5n) * 1e9
 let step_na = (final - before) * 1e9
-let before_drift_na = (before - early) * 1e9
-print settle_ns step_na before_drift_na
+let final_drift_na = (final - late) * 1e9
+print settle_ns step_na final_drift_na
 .endc

@@ -20,7 +20,7 @@ vfb s inn dc 0
 vinj gate out dc 0 ac 0
 iinj 0 gate dc 0 ac 0
 xstage vdd 0 vssr gate s nodea ibop ibbuf ibhelper ibvcas en enb vi_stage
-xstart vdd 0 ibop ibreplica en start_bias
+xstart vdd 0 ibop ibreplica ibvcas en start_bias
 xvcas vdd 0 ibvcas vcas en enb vcas_bias
 
 * LOADS

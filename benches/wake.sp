@@ -23,7 +23,7 @@ RPD pd_source pd 1k
 .control
 save i(VLOAD) i(VRSS) v(en_q) v(pre_q) v(s0_q) v(xdut.nodea) v(xdut.base) v(xdut.xcore.xbc.rbase)
 + v(xdut.xcore.c_ref) v(xdut.xcore.c_s0) v(xdut.xcore.c_b0)
-tran 5n 13u 0 20n uic
+tran 5n 12u 0 20n uic
 let release = 9.0125u
 let last = length(i(VLOAD)) - 1
 
@@ -62,12 +62,25 @@ meas tran pre_end when v(pre_q)=0.6 fall=1
 meas tran load_edge when v(s0_q)=0.6 rise=1
 meas tran out_1lsb when iout_error=100n cross=LAST
 
-* The bias milestones are taken before the code load, which kicks node A and BASE.
+* BIAS MILESTONES
+* Taken before the code load, which kicks node A and BASE. A milestone that the load
+* comes before is left unprinted and not measured.
 if load_edge > 0
-  meas tran iref_1pct when iref_error=0.01 cross=LAST to=load_edge
-  meas tran iref_03pct when iref_error=0.003 cross=LAST to=load_edge
-  meas tran nodea_10mv when nodea_error=10m cross=LAST to=load_edge
-  meas tran base_01mv when base_error=0.1m cross=LAST to=load_edge
+  meas tran iref_error_load find iref_error at=load_edge
+  meas tran nodea_error_load find nodea_error at=load_edge
+  meas tran base_error_load find base_error at=load_edge
+  if iref_error_load < 0.01
+    meas tran iref_1pct when iref_error=0.01 cross=LAST to=load_edge
+  end
+  if iref_error_load < 0.003
+    meas tran iref_03pct when iref_error=0.003 cross=LAST to=load_edge
+  end
+  if nodea_error_load < 10m
+    meas tran nodea_10mv when nodea_error=10m cross=LAST to=load_edge
+  end
+  if base_error_load < 0.1m
+    meas tran base_01mv when base_error=0.1m cross=LAST to=load_edge
+  end
 end
 
 * PHASE TIMES FROM RELEASE

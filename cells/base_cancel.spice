@@ -2,17 +2,18 @@
 
 * REPLICA HELPER
 * Collector on VDD with the base one diode drop below it keeps VCB at the diode's
-* VSG (0.2 to 0.6 V) and VCE under 1.6 V, so avalanche adds little base current.
+* VSG (0.3 to 0.65 V) and VCE under 1.6 V, so avalanche adds little base current.
 XQR VDD rbase remit VSS npn13G2 Nx=1 selft=0
 XMS remit IBIAS VSS VSS sg13_hv_nmos w=16u l=2u ; same size and gate as the helper sink
 
 * BASE-CURRENT MIRROR
-XMD rbase rbase src VDD sg13_hv_pmos w=50u l=1u ; wide for a small VSG in weak inversion; 1 um keeps the copy within 5 % over VSD
-XMO NODEA rbase src VDD sg13_hv_pmos w=50u l=1u ; 1:1 into node A
+XMD rbase rbase src VDD sg13_hv_pmos w=20u l=1u ; weak inversion, small VSG; 1 um keeps the copy within 5 % over VSD
+XMO NODEA rbase src VDD sg13_hv_pmos w=20u l=1u ; 1:1 into node A
 
 * POWER-DOWN
 * The gate rests at VSS, not VDD. At wake it then settles from the fast side, with
-* the diode in strong inversion, instead of being slewed down by nanoamperes.
+* the diode in strong inversion, instead of being slewed down by nanoamperes. The
+* mirror's gate area sets the tail (copy within 10 % about 0.4 us after EN).
 XME src ENB VDD VDD sg13_hv_pmos w=2u l=0.5u ; opens both sources
 XMG rbase ENB VSS VSS sg13_hv_nmos w=1u l=0.5u
 

@@ -17,6 +17,13 @@ XML2 sb VSS VDD VDD sg13_hv_pmos w=0.5u l=10u
 XMP1 a b sa VDD sg13_hv_pmos w=1u l=0.45u ; short, light load on the latch nodes
 XMP2 b a sb VDD sg13_hv_pmos w=1u l=0.45u
 
+* KEEPERS
+* With VDDL absent both pull-downs are off; the keepers then hold the low node,
+* which would otherwise float to mid-rail by leakage and open the output
+* inverter from VDD to VSS. They only help the pull-downs when the latch flips.
+XMK1 a b VSS VSS sg13_hv_nmos w=0.5u l=1u
+XMK2 b a VSS VSS sg13_hv_nmos w=0.5u l=1u
+
 * OUTPUT INVERTERS
 XMN3 OUT a VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 XMP3 OUT a VDD VDD sg13_hv_pmos w=1u l=0.45u

@@ -10,8 +10,8 @@ XMB IBIAS IBIAS VSS VSS sg13_hv_nmos w=4u l=2u ; takes the 6.4 uA copy
 XMS BASE IBIAS VSS VSS sg13_hv_nmos w=16u l=2u ; 25.6 uA, keeps the base-line pole clear of the loop's crossover
 
 * LEAD COMPENSATION AT NODE A
-XCA NODEA COMP cap_cmim w=47u l=47u ; about 3.3 pF, sets the loop's integrator
-XRA COMP VSS VSS rppd w=1u l=30u ; about 8 kohm, zero below the crossover
+XCA NODEA COMP cap_cmim w=56u l=56u ; about 4.7 pF, sets the loop's integrator
+XRA COMP VSS VSS rppd w=1u l=15u ; about 4.1 kohm, zero below the crossover
 
 * POWER-DOWN CLAMPS
 XMPB BASE ENB VSS VSS sg13_hv_nmos w=2u l=0.5u ; array off in power-down

@@ -28,11 +28,13 @@ XBB4 b4_l B4 VDDL VSS sg13g2_buf_1
 XMON VDD VSS VDDL VREF VDD_OK vdd_monitor
 
 * ENABLE AND PRECHARGE SHIFTERS
+* Both are ratioed and resolve low with VDDL absent, so neither the reference nor
+* the precharge follower can turn on while the logic rail is down.
 XLEN VDD VSS en_l en_h enb_h en_shifter
-XLPRE VDD VSS VDDL pre_l pre_h preb_h level_shifter
+XLPRE VDD VSS pre_l pre_h preb_h en_shifter
 
 * REFERENCE
-XBIAS VDD VSS ib_opamp ib_replica en_h start_bias
+XBIAS VDD VSS ib_opamp ib_replica ib_vcas en_h start_bias
 XOPA VDD VSS VREF s GATE_OPA ib_opamp en_h enb_h vi_opamp
 XVI VDD VSS VSSR GATE_VI s NODEA_VI ib_opamp ib_buf ib_helper ib_vcas en_h enb_h vi_stage
 XVCAS VDD VSS ib_vcas vcas en_h enb_h vcas_bias

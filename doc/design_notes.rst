@@ -183,3 +183,49 @@ Supply-ramp figure negative when met
 ``ready_early_us`` met its row only by being negative, which signoff refuses.
 The bench now prints ``ready_after_ramp_us``, the time from the end of the
 ramp to READY, against a lower limit of 0.
+
+Base-current cancellation mirror too short
+------------------------------------------
+
+A 1:1 hv PMOS mirror at L = 0.5 um copied the replica's 15 to 40 nA of base
+current 15 to 28 % high: in weak inversion the output's 1 to 2 V of VSD
+lowers its barrier against the diode's 0.2 to 0.6 V. At L = 1 um the copy is
+within 2 to 5 %.
+
+Slow cancellation at wake-up
+----------------------------
+
+With a 50/1 um mirror the cancellation took 0.59 to 0.93 us after EN to come
+within 10 % of final and put 0.45 to 0.54 pC into node A: its gate
+capacitance is charged by nanoamperes. A 20/1 um pair brings that to 0.24 to
+0.39 us and 0.14 to 0.22 pC, at about 30 mV more VSG, which raises the
+replica's VCE to 1.47 V at slow (under the model's 1.6 V) and the unary error
+at slow from 0.14 to 0.18 %.
+
+Helper sink doubled under the cancellation
+------------------------------------------
+
+Raising the helper's sink from 12.8 to 25.6 uA for the mirror loop doubled
+its base current and the cancellation's residual. The replica shares the
+sink's gate, so it followed with no change, and every corner stayed under
+0.25 % (``unary``).
+
+Ratioed level shifter at high VDD
+---------------------------------
+
+The old shifter's pull-down fought a cross-coupled PMOS whose drive grows with
+VDD while the NMOS gate stays at VDDL: 76 ns for the 127 to 128 step at ss,
+-40 C, 3.6 V and VDDL 1.08 V. Each latch PMOS now sits under a long PMOS
+with its gate on VSS, which limits it to 2 to 7 uA at any VDD, so the
+pull-downs (at least 50 uA at VDDL 1.08 V) win by construction. On the steer
+block bench the rising delay at that crossing fell from 21.6 to 0.61 ns, and
+the step settles in 18 ns.
+
+Unary and step over their CPU budget
+------------------------------------
+
+The unary bench's transient walk took 284 s at tt and the step bench 421 s,
+most of it waiting through the sequencer's power-good count. Unary now reads
+the segment currents at one operating point through ammeters on the group
+lines, and the step bench changes every control on one edge from a settled
+operating point, as the sequencer's registers do, over 500 ns.
