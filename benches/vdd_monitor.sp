@@ -1,5 +1,5 @@
 zarva-ladder vdd_monitor: trip points on a slow VDD ramp up and down
-VDD vdd 0 PWL(0 0 20u 3.6 40u 3.6 60u 0)
+VDD vdd 0 PWL(0 0 20u {vdd} 40u {vdd} 60u 0)
 VDDL vddl 0 {vddl}
 VREFS vref_source 0 {vref}
 RREF vref_source vref 1k

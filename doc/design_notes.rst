@@ -229,3 +229,41 @@ most of it waiting through the sequencer's power-good count. Unary now reads
 the segment currents at one operating point through ammeters on the group
 lines, and the step bench changes every control on one edge from a settled
 operating point, as the sequencer's registers do, over 500 ns.
+
+BASE label off its strap
+------------------------
+
+The first extraction of the drawn array reported the port BASE without any of
+the 2,870 bases, which sat on an unlabelled net: the BASE label stood 1.2 um
+above the top of its Metal2 strap and named nothing. The label is now placed
+on the last row's base line.
+
+Via spacing at the straps
+-------------------------
+
+The kit's DRC found 111 pairs of Via1 0.21 um apart (V1.b asks for 0.22 um)
+where two vias join each row line to the BASE and VSS straps. The vias are now
+set 0.25 um in from the strap edges, 0.31 um apart.
+
+Extraction that returned itself
+-------------------------------
+
+With ``extracted`` set in the array's configuration, ``signoff extract``
+returns the project's own netlist, so the build step that makes that netlist
+from Magic's could never run. The configuration takes the path from a
+variable, ``own_extraction``, which the build clears with
+``-D own_extraction=``.
+
+Layout script failing on an off-centre group
+--------------------------------------------
+
+The layout script first exited non-zero on an off-centre group, so the
+planted layout fault would have failed as a build error rather than as a
+caught fault. The script prints the centroid figures, and the layout test is
+the gate.
+
+Six-digit group currents
+------------------------
+
+``echo $&`` wrote the array bench's group currents with six digits. They go
+through ``wrdata`` with ten digits now; the DNL figures did not change.

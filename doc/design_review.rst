@@ -145,9 +145,9 @@ runs at corner crossings. Each row was seen in a simulation or in the files.
    * - R12
      - READY rose 8.6 us before the end of a 10 us VDD ramp with PD low.
      - degrades the pin contract
-     - ``vdd_monitor`` (trip 2.43 to 2.59 V over the corners and crossings)
-       and a 32-period power-good count in the sequencer, which holds EN
-       until VDD has been valid that long.
+     - ``vdd_monitor`` (trip 2.43 to 2.59 V over the corners and crossings
+       with VREF settled) and a 64-period power-good count in the sequencer,
+       which holds EN until VDD has been valid for 8 us.
      - ``supply_ramp`` (``ready_after_supply``), ``vdd_monitor``
        (``vdd_monitor_trip``), the sequencer testbench
    * - R13
@@ -272,15 +272,16 @@ from the reading of the concrete array plan.
        a low monitor threshold lets READY rise below 2.7 V on slow ramps.
      - risks READY while the block cannot work
      - EN is held until the power-good count completes; the monitor's trip
-       point sits between 2.43 and 2.59 V. READY can still rise below 2.7 V on
-       a ramp slower than about 4 us from 2.5 to 2.7 V; the pin table says so.
+       point sits between 2.43 and 2.59 V with VREF settled. READY can still
+       rise below 2.7 V on a ramp slower than 8 us from the trip point to
+       2.7 V, or while VREF is still ramping; the pin table says so.
      - ``supply_ramp``, ``vdd_monitor``
    * - W6
      - RST_N clears the power-good count, so the first wake after reset waits
-       up to 4.5 us for it.
+       up to 8.5 us for it.
      - risks wake after reset
      - Kept: the count guards the first power-up; the pin table asks for
-       4.5 us between RST_N and the first PD release.
+       8.5 us between RST_N and the first PD release.
      - the sequencer testbench (reset with PD high, then release)
    * - W7
      - The cancellation mirror's output PMOS conducts microamperes in
@@ -309,13 +310,16 @@ from the reading of the concrete array plan.
    * - A4
      - LVS may pass the planted fault on properties alone.
      - risks the layout fault's catch
-     - The fault is caught by array_dnl as well as LVS.
-     - ``signoff run signoff/npn_array.toml`` (fault entry)
+     - The fault moves a whole unit (10 devices), and LVS must match with no
+       property error; signoff's extraction refuses a layout that fails LVS,
+       so the fault is aimed at the lvs check.
+     - ``signoff run signoff/npn_array.toml`` (fault entry, caught by lvs)
    * - A5
      - 3,136 emitters against the kit's recommended 4,000 a chip.
      - risks chip-level DRC
-     - Stated in the datasheet.
-     - none in the macro's own checks
+     - Stated in the README (3,136 in the array, about 3,180 in the macro);
+       the kit's deck runs the rule on the block alone and does not flag it.
+     - kit DRC through ``signoff run signoff/npn_array.toml``
    * - A6
      - A transient of the extracted array costs about 42 ms a time point.
      - risks the CI aim
