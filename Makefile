@@ -8,7 +8,7 @@ PYTHON_PACKAGES := numpy scipy pytest klayout
 # environment comes first for every recipe, signoff's included.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv generated test signoff macro crossings clean
+.PHONY: all venv generated test signoff macro crossings selft bench-times clean
 
 all: venv rtl generated
 
@@ -43,6 +43,16 @@ macro: all
 # goes to build/crossings/results.rst and is recorded in doc/crossings.rst.
 crossings: all
 	$(PYTHON) benches/run_crossings.py --jobs $(shell nproc)
+
+# The unary bench at tt with the npn13G2 self-heating node on and off, outside CI;
+# recorded in doc/crossings.rst.
+selft: all
+	$(PYTHON) benches/run_selft.py
+
+# CPU time of each bench at tt, from the run folders of the last `make signoff`;
+# recorded in doc/bench_times.rst.
+bench-times: venv
+	$(PYTHON) benches/time_benches.py build/signoff/zarva_ladder --corner tt
 
 clean:
 	rm -rf build

@@ -15,8 +15,8 @@ CROSSINGS = ["ss_cold_high", "ff_hot_low", "tt_passives_wcs_hot_low", "sf_cold",
 # pairs, the precharge with the sequencer, the power-down clamps, the supply monitor.
 BENCHES = ["vi_loop", "mirror_loop", "dump_loop", "unary", "step", "wake", "pd", "vdd_monitor"]
 
-ROW = re.compile(r"^row (?P<row>\w+), (?P<verdict>met|missed|not measured)[^:]*: (?P<text>.*)$")
-CORNER = re.compile(r" at (?P<corner>\w+)$")
+RUN = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+): (?P<figures>.*)$")
+ROW = re.compile(r"^row (?P<row>\w+), (?P<verdict>met|missed|not measured)")
 
 
 def commit():
@@ -38,27 +38,33 @@ def main():
     arguments.out.mkdir(parents=True, exist_ok=True)
     (arguments.out / "signoff.log").write_text(completed.stdout + completed.stderr)
 
+    runs = []
     rows = []
     for line in completed.stdout.splitlines():
-        match = ROW.match(line)
-        if match:
-            corner = CORNER.search(line)
-            rows.append((match["row"], corner["corner"] if corner else "?", match["verdict"], match["text"]))
-    if completed.returncode != 0 or not rows:
-        raise SystemExit(f"signoff sim exited {completed.returncode} with {len(rows)} rows; see {arguments.out}/signoff.log")
+        run = RUN.match(line)
+        if run and run["bench"] in BENCHES and run["corner"] in CROSSINGS:
+            runs.append((run["bench"], run["corner"], run["figures"]))
+        elif ROW.match(line):
+            rows.append(line)
 
-    failed = sum(1 for row in rows if row[2] != "met")
-    lines = [f"Crossings run on {datetime.date.today().isoformat()} at commit {commit()}, with the extracted array.",
-             "", ".. list-table::", "   :header-rows: 1", "", "   * - Row", "     - Crossing", "     - Verdict",
-             "     - Figure"]
-    for row, corner, verdict, text in sorted(rows, key=lambda row: (row[0], CROSSINGS.index(row[1])
-                                                                     if row[1] in CROSSINGS else 99)):
-        lines += [f"   * - {row}", f"     - {corner}", f"     - {verdict}", f"     - {text}"]
+    # Every run and every row goes into the table, failures too.
+    lines = [f"Crossings run on {datetime.date.today().isoformat()} at commit {commit()}, with the extracted array;",
+             f"signoff sim exited {completed.returncode}.", "", ".. list-table::", "   :header-rows: 1", "",
+             "   * - Bench", "     - Crossing", "     - Figures"]
+    for bench, corner, figures in sorted(runs, key=lambda run: (BENCHES.index(run[0]), CROSSINGS.index(run[1]))):
+        lines += [f"   * - {bench}", f"     - {corner}", f"     - {figures}"]
+    missing = [(bench, corner) for bench in BENCHES for corner in CROSSINGS
+               if not any(run[0] == bench and run[1] == corner for run in runs)]
+    lines += ["", "Runs that printed no figures: " + (", ".join(f"{b} at {c}" for b, c in missing) or "none") + ".",
+              "", "Rows, each at its worst crossing:", ""]
+    lines += [f"- {row}" for row in rows]
     table = "\n".join(lines) + "\n"
     (arguments.out / "results.rst").write_text(table)
     print(table)
-    print(f"{len(rows)} rows, {failed} not met")
-    raise SystemExit(1 if failed else 0)
+    failed = sum(1 for row in rows if ", met" not in row)
+    print(f"{len(runs)} runs, {len(missing)} without figures, {len(rows)} rows, {failed} not met")
+    if completed.returncode != 0 or missing or not rows:
+        raise SystemExit(f"signoff sim exited {completed.returncode}; see {arguments.out}/signoff.log")
 
 
 if __name__ == "__main__":

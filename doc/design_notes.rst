@@ -93,6 +93,25 @@ base line undershoot and node A is recharged by 3.2 uA only. A 12.8 uA helper
 sink, which pulls the base line down as fast as node A falls, with 4.2 pF at
 node A, gave 1.98 us at tt.
 
+Wake-up whose charge followed the corner
+----------------------------------------
+
+The first landing's wake took 1.98 / 2.88 / 1.88 us (tt / slow / fast)
+against 2 us. Its op-amp was biased from the loop's own current, which
+starts slowly at slow; its precharge pulse was five copies of a reference
+that was still starting, so the charge it put into node A under-delivered at
+slow and over-delivered at tt and fast; and the lead network had a 145 ns
+slow mode. The path was rebuilt so that no charge pulse's size follows the
+corner: ``start_bias`` gives the op-amp, the precharge and VCAS a resistor
+bias that needs no loop current and settles within about 80 ns of EN;
+``nodea_precharge`` drives node A during PRE (the first two clock periods after EN) from a
+source follower onto a helper-and-unit replica level that lands 50 to 100 mV
+low at every corner, with the lead resistor shorted so no drop is left to
+fall away; the lead network was retuned and WAKE_CYCLES cut from 10 to 8.
+The wake bench prints each phase, and with the extracted array the wake
+figures lie between 1.53 and 1.58 us at the three corners and the two kept
+crossing rows (see the README's results table for the run).
+
 Dump loop at code 0, fast
 -------------------------
 
@@ -112,8 +131,10 @@ The supply_ramp bench shows the case found in the second reading of the plan:
 with the logic rail, the clock and RST_N valid and PD low while VDD ramps over
 10 us, the sequencer raises READY 1.4 us after the logic rail is up, 8.6 us
 before the ramp ends, at every corner. The sequencer sees only PD, RST_N and
-CLK. Until it gets a VDD-valid input, the pin table requires PD to be held
-high until VDD is within its range, and the row stays open.
+CLK. The fix is a supply monitor in the VDD domain (``vdd_monitor``) whose
+output VDD_OK the sequencer synchronises on its own clock and counts for 64
+periods before EN may rise (next two notes); the pin table no longer asks
+for PD to be held during a ramp.
 
 Supply monitor stalling at the cold corners
 -------------------------------------------
@@ -267,3 +288,17 @@ Six-digit group currents
 
 ``echo $&`` wrote the array bench's group currents with six digits. They go
 through ``wrdata`` with ten digits now; the DNL figures did not change.
+
+Enable raised during a fast supply ramp
+---------------------------------------
+
+At ss, -40 C and 3.6 V (a corner crossing) the power-down bench stopped with
+"timestep too small" at the beta helper 51 ns into its 100 ns VDD ramp. The
+enable shifter's input node X is pulled to VDD only by a 0.5/20 um PMOS,
+which in the cold is still off while VDD passes 1 to 2 V; X stayed near
+0.1 V, so both shifters' outputs, EN and PRE, followed VDD up to 1.8 V
+during the ramp, and the bias, the precharge follower and the mirror started
+while PD was held. A 0.1 pF capacitor from X to VDD, eight times X's own
+capacitance, now keeps X within about a tenth of VDD during a ramp, and EN
+and PRE stay low; the bench then ran and drew 1.2 nA from VDD. The case is
+kept as the row ``pd_slow_high_supply``.

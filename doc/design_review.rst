@@ -89,8 +89,9 @@ their entry in ``signoff/pending``.
      - EN shifter is a ratioed stage with no latch (``en_shifter``): with IN
        low or VDDL absent it resolves low. Steering is gated with EN in the
        VDD domain (``steer``).
-     - Rail-order variants of ``pd`` are not built yet
-       (``signoff/pending``).
+     - ``pd_rails`` (rows ``pd_rail_order_current`` and
+       ``pd_rail_order_output``): each rail ramped while the other is at 0,
+       the steering latches forced both ways by ``.ic``
    * - R10
      - The MN body effect puts its gate near 2.4 V at 2.7 V, slow.
      - degrades margin
@@ -102,9 +103,10 @@ their entry in ``signoff/pending``.
        sequencer reaches RUN while VDD is near 0.3 V and raises READY before
        the bias is up.
      - degrades the pin contract
-     - Still open: the sequencer has no VDD-valid input. Until it has, PD
-       must be held high until VDD is in range.
-     - ``signoff/pending`` (``supply_ramp``)
+     - Closed by R12: the sequencer takes VDD_OK from ``vdd_monitor``
+       through its own synchroniser and a 64-period power-good count, so PD
+       need not be held during a ramp.
+     - ``supply_ramp`` (row ``ready_after_supply``), ``vdd_monitor``
    * - S2
      - Holding node A precharged in power-down turns the helper on, and the
        alternative had no control signal.
