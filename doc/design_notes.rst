@@ -302,3 +302,11 @@ while PD was held. A 0.1 pF capacitor from X to VDD, eight times X's own
 capacitance, now keeps X within about a tenth of VDD during a ramp, and EN
 and PRE stay low; the bench then ran and drew 1.2 nA from VDD. The case is
 kept as the row ``pd_slow_high_supply``.
+
+The first crossing run with that capacitor lost the operating point of the
+whole core at sf, -40 C in ``mirror_loop`` and ``dump_loop`` (gmin and source
+stepping and the transient operating point all failed; the dump-loop run hit
+its time-out). The kit's MIM model puts a 55 mohm resistor in series with its
+PLUS terminal, and that terminal was on X, a node that nothing else holds
+stiffly. With PLUS on VDD the same operating points converge by dynamic gmin
+stepping at the first try, as before the capacitor was added.
