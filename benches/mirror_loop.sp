@@ -1,6 +1,14 @@
 zarva-ladder mirror_loop: beta-helper loop gain at the base line, Tian probe
 .include include/open_top.spi
 
+* SOLVER
+* This bench has no transient to start from: its operating point of the whole
+* core converges by gmin stepping or not by chance of the pivot order. With
+* KLU it failed at slow (ss, -40 C, 2.7 V) once the enable shifter gained a
+* capacitor; ngspice's own sparse solver converges at every corner and
+* crossing. The circuit is the same.
+.option sparse
+
 * CORE, ALL SEGMENTS TO DUMP, LOOP CUT AT THE BASE LINE
 XDUT vdd 0 vddl vssr vref iout en_l 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd_ok
 + nodea nodea nodea base_mir base_arr gate gate dump dump

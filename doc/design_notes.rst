@@ -310,3 +310,33 @@ its time-out). The kit's MIM model puts a 55 mohm resistor in series with its
 PLUS terminal, and that terminal was on X, a node that nothing else holds
 stiffly. With PLUS on VDD the same operating points converge by dynamic gmin
 stepping at the first try, as before the capacitor was added.
+
+Array bench behind the start bias
+---------------------------------
+
+The first clean-clone CI run after ``start_bias`` gained its VCAS output
+stopped the array configuration: its bench still instanced the start bias
+with the old port list ("Too few parameters for subcircuit type
+start_bias"), so ``array_dnl`` had no value at any corner. The bench's
+reference, mirror and cascodes are the only wiring outside
+``zarva_ladder_core.spice``, and no bench of the macro's configuration
+includes it, so nothing before sign-off ran it. The instance now has the
+core's port list.
+
+Loop benches' operating points at slow
+--------------------------------------
+
+The same clean-clone CI run lost the operating point of the whole core at
+slow in ``mirror_loop`` and ``dump_loop``, which start from a plain ``op``
+rather than a transient: dynamic and true gmin stepping, source stepping and
+the transient operating point all failed, and the dump-loop run hit its
+30-minute time-out, which alone took CI to 50 minutes. Whether that
+operating point converges follows the pivot order, which the enable
+shifter's new capacitor had changed; no circuit node was at fault. Run
+directly on the decks of that CI run and of the crossing run at 0afc870,
+ngspice's sparse solver converged for ``mirror_loop`` at all ten corners and
+crossings (53.26 to 59.88 degrees, the same figures as with KLU where both
+ran) but not for ``dump_loop`` at fs, -40 C; a 1 Tohm shunt on every node
+(``rshunt``) with KLU converged for ``dump_loop`` at all ten, with no
+change at codes 128 and 255. ``mirror_loop`` now selects the sparse solver
+and ``dump_loop`` the shunt, each in its own deck.

@@ -50,8 +50,9 @@ their entry in ``signoff/pending``.
        current and in the cold.
      - risks wake, startup
      - ``selft=0`` on every npn13G2 instance (a few nW a device).
-     - ``wake`` and ``startup`` complete at slow. The comparison of unary at
-       tt with selft 1 and 0 is not run yet (``signoff/pending``).
+     - ``wake`` and ``startup`` complete at slow. ``make selft``: unary at tt
+       0.030884 % with selft 0 and 0.032412 % with selft 1
+       (``doc/crossings.rst``).
    * - R5
      - K = 8 units per LSB gives a 0.4 % chance per part of a DNL below
        -0.9 LSB.
@@ -143,7 +144,9 @@ runs at corner crossings. Each row was seen in a simulation or in the files.
        lead network retuned; WAKE_CYCLES 8.
      - ``wake`` at every corner, printing each phase; rows
        ``wake_slow_high_supply`` and ``wake_fast_low_supply``; ``make
-       crossings``
+       crossings`` (``doc/crossings.rst``): 1.393 to 1.659 us, over the
+       plan's 1.6 us budget at two hot crossings, listed in
+       ``signoff/pending``
    * - R12
      - READY rose 8.6 us before the end of a 10 us VDD ramp with PD low.
      - degrades the pin contract

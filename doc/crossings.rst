@@ -1,0 +1,272 @@
+Crossing runs
+=============
+
+``make crossings`` runs each block's shortest bench once, outside CI, at the
+corner crossings of the specification's ranges (``benches/crossings.toml``):
+ss at -40 C with 3.6 V; ff at 85 C with 2.7 V; typical transistors with
+worst-case resistors, capacitors and bipolars at 85 C and 2.7 V; sf and fs at
+-40 and 85 C, all at 2.7 V. Every bench simulates the macro's schematic cells
+with the extracted npn array, with no mismatch. Each run is recorded below,
+failures too; the first run of a commit that later failed is kept.
+
+Run of 2026-12-24 at commit ebccdb8 (failed)
+--------------------------------------------
+
+The power-down bench stopped at ss, -40 C, 3.6 V with "timestep too small"
+at the beta helper 51 ns into its supply ramp (row ``pd_current`` not
+measured there). The other rows were met, each at its worst crossing: unary
+0.1377 % (tt with worst-case passives, 85 C), wake 1.6452 us (fs, 85 C), step
+25.024 ns (tt with worst-case passives, 85 C), vi_loop_pm 65.0 deg, mirror_loop_pm
+53.26 deg and dump_loop_pm 110.63 deg (ff, 85 C), vdd_monitor_trip 2.5855 V
+(fs, -40 C). This run's table was not kept; the figures are from its log.
+
+Run of 2026-12-24 at commit 7a07bcd (failed)
+--------------------------------------------
+
+The runner wrote "ebccdb8 with uncommitted changes": the run started before
+those changes were committed as 7a07bcd, which adds the enable shifter's
+capacitor from its input node to VDD, PLUS terminal on that node. The power-down
+bench now ran at ss, -40 C, 3.6 V, where the run before it stopped with
+"timestep too small" 51 ns into the supply ramp (the row ``pd_slow_high_supply``
+keeps that case). The operating point of the whole core failed at sf, -40 C in
+``mirror_loop`` and ``dump_loop`` (the latter hit its 30-minute time-out);
+see the design notes, "Enable raised during a fast supply ramp". Rows:
+
+- row unary, met on the schematic: 0.1376996 % (at most 1) at tt_passives_wcs_hot_low; 7 values from 0.061635 to 0.1377
+- row wake, met on the schematic: 1.65893 us (at most 2) at tt_passives_wcs_hot_low; 7 values from 1.393 to 1.6589
+- row step, met on the schematic: 25.0234 ns (at most 100) at tt_passives_wcs_hot_low; 7 values from 17.77 to 25.023
+- row pd_current, met on the schematic: 5.038232 nA (at most 50) at ff_hot_low; 7 values from 1.117 to 5.0382
+- row vi_loop_pm, met on the schematic: 64.99944 deg (at least 45) at ff_hot_low; 7 values from 64.999 to 80.109
+- row mirror_loop_pm, not measured: 1 of 7 runs gave no value: at sf_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 7 more; see build/crossings/runs/spec/mirror_loop/sf_cold/run.log
+- row dump_loop_pm, not measured: 1 of 7 runs gave no value: at sf_cold, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/runs/spec/dump_loop/sf_cold/run.log
+- row vdd_monitor_trip, met on the schematic: 2.585455 V (at least 2.2, at most 2.65) at fs_cold; 7 values from 2.4289 to 2.5855
+
+Run of 2026-12-24 at commit 0afc870
+-----------------------------------
+
+With the capacitor's PLUS terminal on VDD. Every run printed its figures and
+every row is met. Wake at code 200 takes 1.393 to 1.659 us: the
+specification's 2 us row is met at every crossing, but the plan's phase budget
+of 1.6 us is exceeded at tt with worst-case passives at 85 C (1.659 us) and at
+fs at 85 C (1.645 us); ``signoff/pending`` lists it. Raw table as the runner
+wrote it:
+
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Crossing
+     - Figures
+   * - vi_loop
+     - ss_cold_high
+     - iref_ua=2.939, mirror_error_pct=0.0057307, dc_gain_db=92.655, pm_deg=80.109, ugf_hz=2.7357e+07, opamp_out_max_v=3.6
+   * - vi_loop
+     - ff_hot_low
+     - iref_ua=3.5181, mirror_error_pct=0.0074791, dc_gain_db=89.807, pm_deg=64.999, ugf_hz=2.0038e+07, opamp_out_max_v=2.7
+   * - vi_loop
+     - tt_passives_wcs_hot_low
+     - iref_ua=2.8787, mirror_error_pct=0.006147, dc_gain_db=90.28, pm_deg=72.429, ugf_hz=1.4249e+07, opamp_out_max_v=2.7
+   * - vi_loop
+     - sf_cold
+     - iref_ua=3.2327, mirror_error_pct=0.0031919, dc_gain_db=91.41, pm_deg=71.778, ugf_hz=2.4134e+07, opamp_out_max_v=2.7
+   * - vi_loop
+     - sf_hot
+     - iref_ua=3.1665, mirror_error_pct=0.0067532, dc_gain_db=90.128, pm_deg=68.59, ugf_hz=1.6609e+07, opamp_out_max_v=2.7
+   * - vi_loop
+     - fs_cold
+     - iref_ua=3.2326, mirror_error_pct=0.0028828, dc_gain_db=91.248, pm_deg=72.418, ugf_hz=2.3505e+07, opamp_out_max_v=2.7
+   * - vi_loop
+     - fs_hot
+     - iref_ua=3.1665, mirror_error_pct=0.0061932, dc_gain_db=89.977, pm_deg=69.177, ugf_hz=1.6239e+07, opamp_out_max_v=2.7
+   * - mirror_loop
+     - ss_cold_high
+     - ugf_hz=3.7154e+06, phase_deg=-120.12, pm_deg=59.88, dc_gain_db=72.336
+   * - mirror_loop
+     - ff_hot_low
+     - ugf_hz=3.3384e+06, phase_deg=-126.74, pm_deg=53.259, dc_gain_db=71.656
+   * - mirror_loop
+     - tt_passives_wcs_hot_low
+     - ugf_hz=2.2588e+06, phase_deg=-124.6, pm_deg=55.4, dc_gain_db=67.135
+   * - mirror_loop
+     - sf_cold
+     - ugf_hz=4.4482e+06, phase_deg=-121.34, pm_deg=58.663, dc_gain_db=74.083
+   * - mirror_loop
+     - sf_hot
+     - ugf_hz=2.7228e+06, phase_deg=-125.79, pm_deg=54.207, dc_gain_db=69.596
+   * - mirror_loop
+     - fs_cold
+     - ugf_hz=4.4538e+06, phase_deg=-121.13, pm_deg=58.87, dc_gain_db=74.08
+   * - mirror_loop
+     - fs_hot
+     - ugf_hz=2.7246e+06, phase_deg=-125.65, pm_deg=54.348, dc_gain_db=69.598
+   * - dump_loop
+     - ss_cold_high
+     - dc_gain_db=69.367..71.525, pm_deg=124.38..132.09
+   * - dump_loop
+     - ff_hot_low
+     - dc_gain_db=-19.806..72.442, pm_deg=110.63..119.5
+   * - dump_loop
+     - tt_passives_wcs_hot_low
+     - dc_gain_db=-18.254..69.522, pm_deg=113.57..122.41
+   * - dump_loop
+     - sf_cold
+     - dc_gain_db=62.385..72.66, pm_deg=121.15..129.41
+   * - dump_loop
+     - sf_hot
+     - dc_gain_db=-18.411..70.69, pm_deg=111.55..119.71
+   * - dump_loop
+     - fs_cold
+     - dc_gain_db=65.746..72.879, pm_deg=121.88..131.26
+   * - dump_loop
+     - fs_hot
+     - dc_gain_db=-20.509..70.916, pm_deg=112..121.18
+   * - unary
+     - ss_cold_high
+     - unary_error_max_pct=0.12274, mirror_ratio_error_pct=0.0049523, helper_vcb_v=-0.41567, helper_ib_na=4.1697, replica_vcb_v=0.64049, replica_vce_v=1.4695, iref_ua=2.9388, iout_ua=20.547
+   * - unary
+     - ff_hot_low
+     - unary_error_max_pct=0.061635, mirror_ratio_error_pct=0.0083325, helper_vcb_v=0.2079, helper_ib_na=-1.7404, replica_vcb_v=0.32323, replica_vce_v=1.0062, iref_ua=3.5179, iout_ua=24.64
+   * - unary
+     - tt_passives_wcs_hot_low
+     - unary_error_max_pct=0.1377, mirror_ratio_error_pct=0.0067989, helper_vcb_v=-0.053546, helper_ib_na=-3.6562, replica_vcb_v=0.42172, replica_vce_v=1.1152, iref_ua=2.8786, iout_ua=20.178
+   * - unary
+     - sf_cold
+     - unary_error_max_pct=0.083613, mirror_ratio_error_pct=0.0022133, helper_vcb_v=-0.40715, helper_ib_na=2.7788, replica_vcb_v=0.54813, replica_vce_v=1.3723, iref_ua=3.2325, iout_ua=22.609
+   * - unary
+     - sf_hot
+     - unary_error_max_pct=0.091126, mirror_ratio_error_pct=0.0075129, helper_vcb_v=-0.040215, helper_ib_na=-2.5256, replica_vcb_v=0.37291, replica_vce_v=1.0598, iref_ua=3.1663, iout_ua=22.184
+   * - unary
+     - fs_cold
+     - unary_error_max_pct=0.13458, mirror_ratio_error_pct=0.0018881, helper_vcb_v=-0.40724, helper_ib_na=4.4001, replica_vcb_v=0.59665, replica_vce_v=1.4209, iref_ua=3.2325, iout_ua=22.597
+   * - unary
+     - fs_hot
+     - unary_error_max_pct=0.073421, mirror_ratio_error_pct=0.0069703, helper_vcb_v=-0.040324, helper_ib_na=-1.9991, replica_vcb_v=0.42231, replica_vce_v=1.1093, iref_ua=3.1663, iout_ua=22.18
+   * - step
+     - ss_cold_high
+     - before=1.165e-05, late=1.1742e-05, last_out=1.206e-07, settle_ns=20.096, step_na=91.597, final_drift_na=-0.062575
+   * - step
+     - ff_hot_low
+     - before=1.397e-05, late=1.4081e-05, last_out=1.249e-07, settle_ns=24.401, step_na=110.04, final_drift_na=-0.47697
+   * - step
+     - tt_passives_wcs_hot_low
+     - before=1.144e-05, late=1.1529e-05, last_out=1.2552e-07, settle_ns=25.024, step_na=89.998, final_drift_na=1.1481
+   * - step
+     - sf_cold
+     - before=1.2819e-05, late=1.292e-05, last_out=1.1827e-07, settle_ns=17.77, step_na=100.85, final_drift_na=-0.044913
+   * - step
+     - sf_hot
+     - before=1.2578e-05, late=1.2676e-05, last_out=1.2535e-07, settle_ns=24.853, step_na=99.262, final_drift_na=0.60234
+   * - step
+     - fs_cold
+     - before=1.2812e-05, late=1.2913e-05, last_out=1.197e-07, settle_ns=19.203, step_na=100.78, final_drift_na=-0.098509
+   * - step
+     - fs_hot
+     - before=1.2576e-05, late=1.2674e-05, last_out=1.2525e-07, settle_ns=24.755, step_na=99.345, final_drift_na=1.1353
+   * - wake
+     - ss_cold_high
+     - en_edge=9.2608e-06, pre_end=9.5107e-06, load_edge=1.0261e-05, out_1lsb=1.0406e-05, iref_error_load=8.2734e-09, nodea_error_load=3.779e-05, base_error_load=3.1599e-05, iref_1pct=9.4779e-06, iref_03pct=9.4889e-06, nodea_10mv=9.8065e-06, base_01mv=1.016e-05, en_us=0.24828, iref_1pct_us=0.46539, iref_03pct_us=0.47644, nodea_10mv_us=0.79398, base_01mv_us=1.1479, load_us=1.2483, settle_us=1.393, nodea_at_pre=1.3888, base_at_pre=0.56388, pre_end_us=0.49815, nodea_pre_end_mv=-106.89, base_pre_end_mv=-103.8, nodea_at_load=1.4956, base_at_load=0.66764, gate_at_load=2.9596, nodea_load_mv=-0.03754, base_load_mv=-0.03162, cancel_gate_load_mv=0.10503, iout_final_ua=18.346 and 4 more
+   * - wake
+     - ff_hot_low
+     - en_edge=9.2608e-06, pre_end=9.5111e-06, load_edge=1.0261e-05, out_1lsb=1.0594e-05, iref_error_load=4.2142e-09, nodea_error_load=1.8315e-05, base_error_load=1.5421e-05, iref_1pct=9.466e-06, iref_03pct=9.5099e-06, nodea_10mv=9.748e-06, base_01mv=1.0069e-05, en_us=0.24827, iref_1pct_us=0.4535, iref_03pct_us=0.49744, nodea_10mv_us=0.7355, base_01mv_us=1.057, load_us=1.2483, settle_us=1.582, nodea_at_pre=1.0035, base_at_pre=0.3192, pre_end_us=0.49858, nodea_pre_end_mv=-108.63, base_pre_end_mv=-111.49, nodea_at_load=1.1121, base_at_load=0.43068, gate_at_load=2.3771, nodea_load_mv=-0.018488, base_load_mv=-0.015387, cancel_gate_load_mv=0.36494, iout_final_ua=22 and 4 more
+   * - wake
+     - tt_passives_wcs_hot_low
+     - en_edge=9.2608e-06, pre_end=9.5106e-06, load_edge=1.0261e-05, out_1lsb=1.0671e-05, iref_error_load=3.5413e-08, nodea_error_load=0.0011832, base_error_load=0.00060005, iref_1pct=9.5357e-06, iref_03pct=9.5849e-06, nodea_10mv=9.9659e-06, en_us=0.24828, iref_1pct_us=0.52322, iref_03pct_us=0.57238, nodea_10mv_us=0.95344, load_us=1.2483, settle_us=1.6589, nodea_at_pre=0.92871, base_at_pre=0.233, pre_end_us=0.49812, nodea_pre_end_mv=-204.83, base_pre_end_mv=-208.3, nodea_at_load=1.1324, base_at_load=0.4407, gate_at_load=2.2783, nodea_load_mv=-1.1831, base_load_mv=-0.60001, cancel_gate_load_mv=-0.025104, iout_final_ua=18.016, iref_final_ua=2.8786, nodea_final_v=1.1335 and 2 more
+   * - wake
+     - sf_cold
+     - en_edge=9.2608e-06, pre_end=9.5107e-06, load_edge=1.0261e-05, out_1lsb=1.0499e-05, iref_error_load=7.0772e-09, nodea_error_load=2.3262e-05, base_error_load=2.0769e-05, iref_1pct=9.5027e-06, iref_03pct=9.5456e-06, nodea_10mv=9.7714e-06, base_01mv=1.0117e-05, en_us=0.24828, iref_1pct_us=0.49024, iref_03pct_us=0.53306, nodea_10mv_us=0.75886, base_01mv_us=1.1041, load_us=1.2483, settle_us=1.4867, nodea_at_pre=1.3464, base_at_pre=0.52648, pre_end_us=0.49819, nodea_pre_end_mv=-140.74, base_pre_end_mv=-137.02, nodea_at_load=1.4871, base_at_load=0.66348, gate_at_load=2.1531, nodea_load_mv=-0.023264, base_load_mv=-0.020783, cancel_gate_load_mv=1.2057, iout_final_ua=20.187 and 4 more
+   * - wake
+     - sf_hot
+     - en_edge=9.2608e-06, pre_end=9.5107e-06, load_edge=1.0261e-05, out_1lsb=1.0606e-05, iref_error_load=2.878e-08, nodea_error_load=0.00010917, base_error_load=1.3937e-05, iref_1pct=9.4996e-06, iref_03pct=9.5469e-06, nodea_10mv=9.856e-06, base_01mv=1.0234e-05, en_us=0.24828, iref_1pct_us=0.48709, iref_03pct_us=0.53443, nodea_10mv_us=0.84347, base_01mv_us=1.2211, load_us=1.2483, settle_us=1.5937, nodea_at_pre=0.9581, base_at_pre=0.27851, pre_end_us=0.49818, nodea_pre_end_mv=-162.11, base_pre_end_mv=-156.21, nodea_at_load=1.1203, base_at_load=0.43473, gate_at_load=2.3272, nodea_load_mv=0.10938, base_load_mv=0.013955, cancel_gate_load_mv=0.060406, iout_final_ua=19.808 and 4 more
+   * - wake
+     - fs_cold
+     - en_edge=9.2608e-06, pre_end=9.5111e-06, load_edge=1.0261e-05, out_1lsb=1.0545e-05, iref_error_load=7.9379e-09, nodea_error_load=2.7902e-05, base_error_load=2.4744e-05, iref_1pct=9.5104e-06, iref_03pct=9.5601e-06, nodea_10mv=9.7766e-06, base_01mv=1.0129e-05, en_us=0.24828, iref_1pct_us=0.49795, iref_03pct_us=0.54759, nodea_10mv_us=0.7641, base_01mv_us=1.1163, load_us=1.2483, settle_us=1.5322, nodea_at_pre=1.3447, base_at_pre=0.52516, pre_end_us=0.49857, nodea_pre_end_mv=-142.53, base_pre_end_mv=-138.34, nodea_at_load=1.4872, base_at_load=0.66347, gate_at_load=2.1049, nodea_load_mv=-0.028173, base_load_mv=-0.024791, cancel_gate_load_mv=1.5288, iout_final_ua=20.176 and 4 more
+   * - wake
+     - fs_hot
+     - en_edge=9.2608e-06, pre_end=9.5111e-06, load_edge=1.0261e-05, out_1lsb=1.0657e-05, iref_error_load=3.3563e-08, nodea_error_load=9.5124e-05, base_error_load=1.8781e-05, iref_1pct=9.5096e-06, iref_03pct=9.5625e-06, nodea_10mv=9.8648e-06, base_01mv=1.0243e-05, en_us=0.24828, iref_1pct_us=0.49708, iref_03pct_us=0.55003, nodea_10mv_us=0.85227, base_01mv_us=1.2306, load_us=1.2483, settle_us=1.6449, nodea_at_pre=0.95296, base_at_pre=0.2749, pre_end_us=0.49857, nodea_pre_end_mv=-167.36, base_pre_end_mv=-159.81, nodea_at_load=1.1204, base_at_load=0.43469, gate_at_load=2.2778, nodea_load_mv=0.094713, base_load_mv=-0.018789, cancel_gate_load_mv=0.068676, iout_final_ua=19.804 and 4 more
+   * - pd
+     - ss_cold_high
+     - ivdd=-1.2174e-09, ivddl=-1.2227e-08, ivdd_na=1.2174, ivddl_na=12.227, collector_max_v=0.00021782
+   * - pd
+     - ff_hot_low
+     - ivdd=-5.0374e-09, ivddl=-1.4854e-07, ivdd_na=5.0374, ivddl_na=148.54, collector_max_v=0.00090482
+   * - pd
+     - tt_passives_wcs_hot_low
+     - ivdd=-2.8315e-09, ivddl=-3.2407e-08, ivdd_na=2.8315, ivddl_na=32.407, collector_max_v=0.00021726
+   * - pd
+     - sf_cold
+     - ivdd=-1.1165e-09, ivddl=-2.0131e-08, ivdd_na=1.1165, ivddl_na=20.131, collector_max_v=0.00023767
+   * - pd
+     - sf_hot
+     - ivdd=-2.9271e-09, ivddl=-4.4486e-08, ivdd_na=2.9271, ivddl_na=44.486, collector_max_v=0.00025572
+   * - pd
+     - fs_cold
+     - ivdd=-1.1176e-09, ivddl=-1.4734e-08, ivdd_na=1.1176, ivddl_na=14.734, collector_max_v=0.00022332
+   * - pd
+     - fs_hot
+     - ivdd=-2.8444e-09, ivddl=-3.1586e-08, ivdd_na=2.8444, ivddl_na=31.586, collector_max_v=0.00042666
+   * - vdd_monitor
+     - ss_cold_high
+     - t_up=1.4049e-05, t_down=5.8217e-05, vdd_up=2.5287, vdd_down=0.32094, ivdd_valid=-1.4746e-14, ivddl_valid=-1.214e-08, ivdd_na=1.4746e-05, ivddl_na=12.14
+   * - vdd_monitor
+     - ff_hot_low
+     - t_up=1.8436e-05, t_down=5.7497e-05, vdd_up=2.4888, vdd_down=0.33796, ivdd_valid=-9.3019e-12, ivddl_valid=-4.8678e-08, ivdd_na=0.0093019, ivddl_na=48.678
+   * - vdd_monitor
+     - tt_passives_wcs_hot_low
+     - t_up=1.8455e-05, t_down=5.7868e-05, vdd_up=2.4914, vdd_down=0.2878, ivdd_valid=-2.43e-12, ivddl_valid=-1.8785e-08, ivdd_na=0.00243, ivddl_na=18.785
+   * - vdd_monitor
+     - sf_cold
+     - t_up=1.82e-05, t_down=5.6422e-05, vdd_up=2.457, vdd_down=0.48298, ivdd_valid=-2.046e-14, ivddl_valid=-1.9687e-08, ivdd_na=2.046e-05, ivddl_na=19.687
+   * - vdd_monitor
+     - sf_hot
+     - t_up=1.7992e-05, t_down=5.7353e-05, vdd_up=2.4289, vdd_down=0.35734, ivdd_valid=-2.4064e-12, ivddl_valid=-2.0824e-08, ivdd_na=0.0024064, ivddl_na=20.824
+   * - vdd_monitor
+     - fs_cold
+     - t_up=1.9152e-05, t_down=5.8275e-05, vdd_up=2.5855, vdd_down=0.23293, ivdd_valid=-8.5372e-15, ivddl_valid=-1.4407e-08, ivdd_na=8.5372e-06, ivddl_na=14.407
+   * - vdd_monitor
+     - fs_hot
+     - t_up=1.8931e-05, t_down=5.8422e-05, vdd_up=2.5557, vdd_down=0.21309, ivdd_valid=-3.5824e-12, ivddl_valid=-1.7017e-08, ivdd_na=0.0035824, ivddl_na=17.017
+
+Runs that printed no figures: none.
+
+Rows, each at its worst crossing:
+
+- row unary, met on the schematic: 0.1376989 % (at most 1) at tt_passives_wcs_hot_low; 7 values from 0.061635 to 0.1377
+- row wake, met on the schematic: 1.65893 us (at most 2) at tt_passives_wcs_hot_low; 7 values from 1.393 to 1.6589
+- row step, met on the schematic: 25.0236 ns (at most 100) at tt_passives_wcs_hot_low; 7 values from 17.77 to 25.024
+- row pd_current, met on the schematic: 5.037441 nA (at most 50) at ff_hot_low; 7 values from 1.1165 to 5.0374
+- row vi_loop_pm, met on the schematic: 64.99944 deg (at least 45) at ff_hot_low; 7 values from 64.999 to 80.109
+- row mirror_loop_pm, met on the schematic: 53.2586 deg (at least 45) at ff_hot_low; 7 values from 53.259 to 59.88
+- row dump_loop_pm, met on the schematic: 110.6308 deg (at least 45) at ff_hot_low; 17 values from 110.63 to 132.09
+- row vdd_monitor_trip, met on the schematic: 2.585455 V (at least 2.2, at most 2.65) at fs_cold; 7 values from 2.4289 to 2.5855
+
+Self-heating comparison
+-----------------------
+
+``make selft`` (``benches/run_selft.py``) runs the unary bench at tt with
+every npn13G2 of the macro, the extracted array included, at ``selft=0`` as
+built and again at ``selft=1``, the kit's default. Run on 2026-12-24 at
+commit 0afc870, schematic cells with the extracted array:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - selft=0
+     - selft=1
+   * - unary error at tt (%)
+     - 0.030884
+     - 0.032412
+   * - unary error at tt, 85 C (%)
+     - 0.12815
+     - 0.12929
+   * - helper base current at tt (nA)
+     - -0.53204
+     - -0.58053
+   * - reference current at tt (uA)
+     - 3.2017
+     - 3.2017
+
+Self-heating moves the unary error by 0.0015 % at tt and 0.0011 % at 85 C,
+so ``selft=0``, which the wake and start-up benches need in the cold (design
+review, R4), costs no accuracy figure.
