@@ -270,3 +270,53 @@ commit 0afc870, schematic cells with the extracted array:
 Self-heating moves the unary error by 0.0015 % at tt and 0.0011 % at 85 C,
 so ``selft=0``, which the wake and start-up benches need in the cold (design
 review, R4), costs no accuracy figure.
+
+Loop benches on their own solver settings
+-----------------------------------------
+
+On 2026-12-24 the decks that ``signoff`` wrote for ``mirror_loop`` and
+``dump_loop`` (the clean-clone CI run of commit 0afc870 at tt, slow and fast,
+and the crossing run above) were run again directly with ngspice, with the
+one option line that commit ab02aaa puts into each bench. Phase margins in
+degrees, at code 0, 128 and 255 for the dump loop:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Place
+     - mirror_loop, sparse solver
+     - dump_loop, KLU with rshunt=1e12
+   * - tt
+     - 56.24
+     - 123.7, 125.4, 117.0
+   * - slow
+     - 59.58
+     - 131.3, 131.5, 122.6
+   * - fast
+     - 53.58
+     - 97.8, 119.7, 111.6
+   * - ss_cold_high
+     - 59.88
+     - 132.7, 132.1, 124.4
+   * - ff_hot_low
+     - 53.26
+     - 119.0, 119.5, 110.6
+   * - tt_passives_wcs_hot_low
+     - 55.40
+     - 100.0, 122.4, 113.6
+   * - sf_cold
+     - 58.66
+     - 129.3, 129.4, 121.1
+   * - sf_hot
+     - 54.21
+     - 97.9, 119.7, 111.6
+   * - fs_cold
+     - 58.87
+     - 130.5, 131.3, 121.9
+   * - fs_hot
+     - 54.35
+     - 100.6, 121.2, 112.0
+
+With the sparse solver ``dump_loop`` lost its operating point at fs_cold (no
+figure), and with KLU alone it lost it at slow; both runs are recorded in the
+design notes, "Loop benches' operating points at slow".

@@ -184,14 +184,19 @@ runs at corner crossings. Each row was seen in a simulation or in the files.
      - One netlist: ``zarva_ladder_core_open`` carries the loop and group
        lines as ports, and ``zarva_ladder_core`` is an instance of it with
        those ports joined.
-     - every bench includes ``cells/zarva_ladder_core.spice``
+     - every bench of the macro includes ``cells/zarva_ladder_core.spice``;
+       the array configuration's bench drives the array alone and wires its
+       reference, mirror and cascodes itself, and fell behind once (design
+       notes, "Array bench behind the start bias")
    * - R17
      - CI took 58 minutes; the 83 dnl runs were two thirds of it.
      - degrades the CI aim
      - The dnl bench reads all twelve group currents at one operating point
        through ammeters on the group lines and checks the output current at
        code 127 against their sum (``steering_error_lsb``).
-     - ``doc/bench_times.rst`` and one timed clean-clone CI run
+     - ``doc/bench_times.rst``: dnl 35 CPU s at tt; the clean-clone CI
+       run of ab02aaa took 1,874 s, 74 s over the aim, listed in
+       ``signoff/pending``
 
 Reading of the plan's changes
 -----------------------------

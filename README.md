@@ -19,7 +19,45 @@ IOUT -> load: diode-connected hv PMOS 10u/2u plus 200 fF, to VDD
 
 ## Results
 
-RESULTS_TABLE
+Every row of both configurations at each corner, from the last clean-clone CI run: `.ci/run` on commit ab02aaa, 2026-12-24, with an empty HOME, which ended `SIGNOFF PASS` for `npn_array` and `SIGNOFF OPEN` for `zarva_ladder` (only the rows in `signoff/pending` open) after 1,874 s. The netlist column is signoff's label: `layout` is the extracted npn array alone; `schematic` is the macro's hand-written cells with the extracted npn array in place (the project's own copy of its extraction, capacitance only), since every bench of the macro simulates the drawn array. Mismatch rows give the worst of 80 fixed-seed samples (40 at -40 C and 40 at 85 C, typical process, 2.7 V); the dump loop gives the worst of codes 0, 128 and 255; crossing rows give their one place. Empty cells are corners that a row does not run; `no figure` rows are in `signoff/pending`. The table is written by `doc/results_table.py` from the run's `values.csv` files.
+
+| Row | Limit | tt | slow | fast | other places, worst (count) | netlist |
+|---|---|---|---|---|---|---|
+| array_dnl | at most 0.5 LSB | 0.0003 | 0.0004 | 0.0003 |  | layout |
+| dnl | at most 0.5 LSB | 0.0006 | 0.0004 | 0.0016 |  | schematic |
+| dnl_mismatch | at least -0.9 LSB |  |  |  | -0.6899 (80) | schematic |
+| monotonic_mismatch | at least 0 nA |  |  |  | 31.71 (80) | schematic |
+| unary | at most 1.0 % | 0.03088 | 0.1787 | 0.1121 |  | schematic |
+| wake | at most 2.0 us | 1.539 | 1.539 | 1.545 |  | schematic |
+| step | at most 100 ns | 19.96 | 20.13 | 21.3 |  | schematic |
+| pd_current | at most 50 nA | 1.484 | 1.227 | 7.286 |  | schematic |
+| active_current | at most 150 uA | 127.9 |  |  |  | schematic |
+| function_typical | at least 97 and at most 103 nA | 100.1 |  |  |  | schematic |
+| function_corners | at most 1.0 LSB | 0.0166 | 0.0205 | 0.0422 |  | schematic |
+| vi_loop_pm | at least 45 deg | 73.35 | 75.85 | 67.82 |  | schematic |
+| mirror_loop_pm | at least 45 deg | 56.24 | 59.58 | 53.58 |  | schematic |
+| dump_loop_pm | at least 45 deg | 117 (3) | 122.6 (3) | 97.8 (3) |  | schematic |
+| startup | at most 10 us | 0.2007 | 0.289 | 0.159 |  | schematic |
+| model_inl | at most 0.1 LSB |  |  |  |  | no figure |
+| model_yield | at least 99 % |  |  |  |  | no figure |
+| code128_drift | at most 1.5 % | 1.054 |  |  |  | schematic |
+| logic_bench | at most 0 failures | 0 |  |  |  | configured |
+| logic_reset | at most 0 outputs | 0 |  |  |  | configured |
+| flow_violations | at most 0 violations |  |  |  |  | no figure |
+| flow_setup_slack | at least 0 ns |  |  |  |  | no figure |
+| flow_hold_slack | at least 0 ns |  |  |  |  | no figure |
+| vdd_monitor_trip | at least 2.2 and at most 2.65 V | 2.511 | 2.524 | 2.493 |  | schematic |
+| ready_after_supply | at least 0 us | 2.889 | 5.136 | 1.886 |  | schematic |
+| pd_rail_order_current | at most 1 uA | 0.006599 | 0.005614 | 0.01282 |  | schematic |
+| pd_rail_order_output | at most 10 nA | 6.074 | 5.115 | 6.591 |  | schematic |
+| wake_slow_high_supply | at most 2.0 us |  |  |  | 1.393 | schematic |
+| wake_fast_low_supply | at most 2.0 us |  |  |  | 1.582 | schematic |
+| unary_slow_hot | at most 1.0 % |  |  |  | 0.1055 | schematic |
+| step_slow_high_supply | at most 100 ns |  |  |  | 20.1 | schematic |
+| function_slow_high_supply | at most 1.0 LSB |  |  |  | 0.0256 | schematic |
+| pd_slow_high_supply | at most 50 nA |  |  |  | 1.217 | schematic |
+
+The plan's wake-up budget of 1.6 us is met at the three corners (1.539 to 1.545 us) but not at two corner crossings (1.659 and 1.645 us, `doc/crossings.rst`), and the CI run took 74 s over its 30-minute aim (`doc/bench_times.rst`); both are listed in `signoff/pending`.
 
 ## Pins
 
@@ -53,6 +91,8 @@ Each block's shortest bench at the corner crossings (ss at -40 C and 3.6 V, ff a
 
 Its table goes to `build/crossings/results.rst`; the recorded runs are in `doc/crossings.rst`.
 
+Two more records outside CI: `make selft` runs the unary bench at tt with the npn13G2 self-heating node off (as built) and on, and `make bench-times`, after `make signoff`, runs each bench's tt folder again and prints its CPU time (`doc/bench_times.rst`).
+
 ## Layout
 
 | Folder | Contents |
@@ -64,6 +104,6 @@ Its table goes to `build/crossings/results.rst`; the recorded runs are in `doc/c
 | zarva_ladder/ | linearity measurement used by the benches' post scripts |
 | tests/ | pytest tests of the measurement and layout code; `cases/` holds inputs written here, `faults/` the planted faults |
 | signoff/ | sign-off configurations, the project's copies of the locked limits, and the pending list |
-| doc/ | design review, design notes, crossing runs, bench CPU times, layout picture |
+| doc/ | design review, design notes, crossing runs, bench CPU times, layout picture, and `results_table.py`, which writes the results table above |
 
 Tools used where they lie on the machine: ngspice 45 with d_cosim, Icarus Verilog, Magic, Netgen and KLayout (through `signoff`), and Python 3.
