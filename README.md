@@ -57,6 +57,8 @@ Every row of both configurations at each corner, from the last clean-clone CI ru
 | function_slow_high_supply | at most 1.0 LSB |  |  |  | 0.0256 | schematic |
 | pd_slow_high_supply | at most 50 nA |  |  |  | 1.217 | schematic |
 
+The same run caught both planted faults: with the beta helper's collector patched back onto VDD, `unary` failed at every corner (3.39 to 125.8 %, against 1 %); with one B4 unit moved onto S3's collector line in a copy of the layout script, LVS failed.
+
 The plan's wake-up budget of 1.6 us is met at the three corners (1.539 to 1.545 us) but not at two corner crossings (1.659 and 1.645 us, `doc/crossings.rst`), and the CI run took 74 s over its 30-minute aim (`doc/bench_times.rst`); both are listed in `signoff/pending`.
 
 ## Pins
