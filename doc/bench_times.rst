@@ -93,6 +93,10 @@ The array's configuration (DRC 50 s, extraction 215 s, LVS 215 s, spec 254 s,
 planted fault 266 s) runs beside the macro's and ends first. The same GDS is
 thus extracted with LVS three times on the critical path.
 
+A second clean-clone run, on commit ef00a8e (documents changed since
+ab02aaa, no circuit or bench), took 1,941 s (spec check 1,413 s, planted
+fault 258 s) and ended the same way, exit 0: 141 s over the aim.
+
 The clean-clone run before it, on commit 0afc870, took 3,015 s and ended
 ``SIGNOFF FAIL``: the array bench still used the start bias's old port list,
 and the operating points of ``mirror_loop`` and ``dump_loop`` failed at slow,

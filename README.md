@@ -59,7 +59,7 @@ Every row of both configurations at each corner, from the last clean-clone CI ru
 
 The same run caught both planted faults: with the beta helper's collector patched back onto VDD, `unary` failed at every corner (3.39 to 125.8 %, against 1 %); with one B4 unit moved onto S3's collector line in a copy of the layout script, LVS failed.
 
-The plan's wake-up budget of 1.6 us is met at the three corners (1.539 to 1.545 us) but not at two corner crossings (1.659 and 1.645 us, `doc/crossings.rst`), and the CI run took 74 s over its 30-minute aim (`doc/bench_times.rst`); both are listed in `signoff/pending`.
+The plan's wake-up budget of 1.6 us is met at the three corners (1.539 to 1.545 us) but not at two corner crossings (1.659 and 1.645 us, `doc/crossings.rst`), and the CI run took 74 s over its 30-minute aim (141 s in a second clean-clone run on ef00a8e, which also ended `SIGNOFF OPEN` with exit 0; `doc/bench_times.rst`); both are listed in `signoff/pending`.
 
 ## Pins
 
