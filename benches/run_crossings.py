@@ -53,8 +53,8 @@ def main():
              "   * - Bench", "     - Crossing", "     - Figures"]
     for bench, corner, figures in sorted(runs, key=lambda run: (BENCHES.index(run[0]), CROSSINGS.index(run[1]))):
         lines += [f"   * - {bench}", f"     - {corner}", f"     - {figures}"]
-    missing = [(bench, corner) for bench in BENCHES for corner in CROSSINGS
-               if not any(run[0] == bench and run[1] == corner for run in runs)]
+    printed = {(bench, corner) for bench, corner, _ in runs}
+    missing = [(bench, corner) for bench in BENCHES for corner in CROSSINGS if (bench, corner) not in printed]
     lines += ["", "Runs that printed no figures: " + (", ".join(f"{b} at {c}" for b, c in missing) or "none") + ".",
               "", "Rows, each at its worst crossing:", ""]
     lines += [f"- {row}" for row in rows]

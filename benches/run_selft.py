@@ -16,10 +16,13 @@ CONFIG = Path("signoff/zarva_ladder.toml")
 EXTRACTED = "build/layout/npn_array.extracted.spice"
 
 
-def selft_on(text):
-    """The same netlist with every selft=0 set to 1; a netlist with none is an error."""
-    changed, count = re.subn(r"\bselft=0\b", "selft=1", text, flags=re.IGNORECASE)
-    if count == 0:
+SELFT_OFF = re.compile(r"\bselft=0\b", re.IGNORECASE)
+
+
+def selft_on(text, required=True):
+    """The same netlist with every selft=0 set to 1; a required netlist with none is an error."""
+    changed, count = SELFT_OFF.subn("selft=1", text)
+    if required and count == 0:
         raise ValueError("no selft=0 in the netlist")
     return changed
 
@@ -28,8 +31,7 @@ def write_copy(out):
     cells = out / "cells"
     cells.mkdir(parents=True, exist_ok=True)
     for cell in Path("cells").glob("*.spice"):
-        text = cell.read_text()
-        (cells / cell.name).write_text(selft_on(text) if re.search(r"selft=0", text, re.I) else text)
+        (cells / cell.name).write_text(selft_on(cell.read_text(), required=False))
     (out / "npn_array.extracted.spice").write_text(selft_on(Path(EXTRACTED).read_text()))
     config = CONFIG.read_text()
     for old, new in [('schematic = "cells/{cell}.spice"', f'schematic = "{cells}/{{cell}}.spice"'),

@@ -22,8 +22,7 @@ def cpu_seconds(folder, spice):
     with open(folder / "timing.log", "w") as log:
         process = subprocess.Popen(["bash", "-c", command], stdout=log, stderr=subprocess.STDOUT, env=environment)
         _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    return process.returncode, usage.ru_utime + usage.ru_stime
+    return os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime
 
 
 def main():

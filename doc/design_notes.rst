@@ -2,7 +2,10 @@ Design notes
 ============
 
 Each entry is a failure met while the macro was brought up, with its cause
-and the fix. Figures are from schematic simulations at the corner named.
+and the fix. Figures are from the simulations run while each fix was made,
+at the corner named, and were not run again: the schematic cells, with the
+extracted npn array in every run after the commit that drew it (dd199a2).
+Where a note quotes a crossing run or a CI run, it names it.
 
 Core enable shorted to its own input
 ------------------------------------

@@ -73,7 +73,7 @@ The plan's wake-up budget of 1.6 us is met at the three corners (1.539 to 1.545 
 | CLK, RST_N, PD, CODE[7:0] | input | VDDL | 8 MHz clock, reset, power-down, code sampled on the rising edge |
 | READY | output | VDDL | code loaded after wake-up |
 
-An internal monitor reports VDD valid above 2.43 to 2.59 V (VREF settled), and the sequencer holds EN low until VDD has been valid for 64 clock periods (8 us), so PD need not be held during a supply ramp. The count restarts when RST_N is asserted: the first PD release after reset wakes in at most 2 us only when it comes at least 8.5 us after RST_N rises. The monitor compares VDD with VREF, so while VREF itself is still ramping it may report VDD valid early, and READY is then held by the 8 us count alone. A VDD dip is seen only below about 0.3 V.
+An internal monitor reports VDD valid above 2.43 to 2.59 V with VREF settled (the `vdd_monitor` bench on the schematic: 2.49 to 2.52 V at the three corners in the CI run of ab02aaa, 2.43 to 2.59 V at the seven crossings in `make crossings` at 0afc870), and the sequencer holds EN low until VDD has been valid for 64 clock periods (8 us), so PD need not be held during a supply ramp. The count restarts when RST_N is asserted: the first PD release after reset wakes in at most 2 us only when it comes at least 8.5 us after RST_N rises. The monitor compares VDD with VREF, so while VREF itself is still ramping it may report VDD valid early, and READY is then held by the 8 us count alone. A VDD dip is seen only below about 0.3 V.
 
 ## Use
 
