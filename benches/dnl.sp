@@ -1,6 +1,14 @@
 zarva-ladder dnl: group currents of the whole core at code 127, one operating point
 .include include/open_top.spi
 
+* SOLVER AID
+* The whole core's operating point has never converged by Newton's method from
+* its starting point here, so the first 100 iterations are skipped and gmin
+* stepping starts at once. A 1 Tohm shunt from every node to ground cuts the
+* gmin stepping by about a tenth; it adds a few picoamperes to each group
+* current of 100 nA or more, under 0.0001 LSB.
+.option noopiter rshunt=1e12
+
 * CORE, EVERY GROUP LINE THROUGH AN AMMETER
 XDUT vdd 0 vddl vssr vref iout en 0 s_on s_on s_on 0 0 0 0 b_on b_on b_on b_on b_on vdd_ok
 + nodea nodea nodea base base gate gate dump dump

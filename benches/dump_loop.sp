@@ -42,8 +42,9 @@ RB4 high_source b4 1k
 .control
 * The crossing is found by a bounded search, not a measure: at code 0 the
 * loop gain can stay below unity, and then there is no margin to print.
-op
-let vddl_level = v(vddl)
+* The logic level is read from the source itself, so no operating point of the
+* whole core is spent on it.
+let vddl_level = @VDDL[dc]
 set vddl_volts = $&vddl_level
 
 foreach code 0 128 255

@@ -10,7 +10,7 @@ XMS r2 EN VSS VSS sg13_hv_nmos w=2u l=0.5u
 * COPIES
 XMO IB_OPAMP pbias VDD VDD sg13_hv_pmos w=8u l=1u ; twice the bias, sets the op-amp's slew at EN
 XMR IB_REPLICA pbias VDD VDD sg13_hv_pmos w=4u l=1u
-XMV IB_VCAS pbias VDD VDD sg13_hv_pmos w=4u l=1u ; raises VCAS before the reference is up
+XMV IB_VCAS pbias VDD VDD sg13_hv_pmos w=8u l=1u ; twice the bias, raises VCAS before the reference is up
 
 * POWER-DOWN
 XMPD pbias EN VDD VDD sg13_hv_pmos w=1u l=0.5u

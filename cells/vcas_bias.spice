@@ -1,18 +1,21 @@
 .subckt vcas_bias VDD VSS IBIAS VCAS EN ENB
 
 * REPLICA
-* IBIAS carries two reference units and one start-bias copy, 8.8 uA at tt. The start
+* IBIAS carries four reference units and two start-bias copies, 17.6 uA at tt. The start
 * bias brings VCAS up during the precharge, and its 2:1 spread moves the collectors
-* only between 0.37 and 0.42 V.
-XM1 IBIAS IBIAS SRC VSS sg13_hv_nmos w=88u l=0.5u ng=11 ; reference group cascode's current density
-XR1 SRC VSS VSS rppd w=1u l=176u ; 45.5 kohm, 0.4 V at tt that tracks the reference resistor
-XRF IBIAS VCAS VSS rppd w=1u l=39u ; 10 kohm, keeps gate-line kicks off the replica
+* only between 0.37 and 0.42 V. The replica's resistance, about 28 kohm with XRF, and
+* the bypass capacitor below set how fast VCAS comes back after the code load's kick.
+XM1 IBIAS IBIAS SRC VSS sg13_hv_nmos w=176u l=0.5u ng=22 ; reference group cascode's current density, 1 um per 100 nA
+XR1 SRC VSS VSS rppd w=1u l=88u ; 22.8 kohm, 0.4 V at tt that tracks the reference resistor
+XRF IBIAS VCAS VSS rppd w=1u l=20u ; 5.2 kohm, keeps gate-line kicks off the replica
 
 * GATE-LINE BYPASS
-* The code load swings the cascode drains by up to 0.7 V, and the kick on VCAS reaches
-* node A through the reference collector. The capacitor keeps the mirror loop's
-* ringing after the load short.
-XCV VSS VCAS VSS VSS sg13_hv_nmos w=16u l=14u ; about 1 pF once VCAS is above threshold, less while it rises
+* The code load swings the cascode drains by up to 0.8 V while the dump line follows
+* IOUT. The kick on VCAS moves every collector line, and the array's collector-base
+* capacitance carries it into the base line. The capacitor keeps the kick small: with
+* 1 pF and half the replica current, wake-up at code 200 took up to 1.66 us at the hot
+* crossings, with 2 pF up to 1.59 us, with 3 pF at most 1.41 us everywhere.
+XCV VSS VCAS VSS VSS sg13_hv_nmos w=48u l=14u ; about 3 pF once VCAS is above threshold, less while it rises
 
 * POWER-DOWN
 XMD1 VCAS ENB VSS VSS sg13_hv_nmos w=1u l=0.5u
