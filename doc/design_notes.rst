@@ -343,3 +343,47 @@ ran) but not for ``dump_loop`` at fs, -40 C; a 1 Tohm shunt on every node
 (``rshunt``) with KLU converged for ``dump_loop`` at all ten, with no
 change at codes 128 and 255. ``mirror_loop`` now selects the sparse solver
 and ``dump_loop`` the shunt, each in its own deck.
+
+Wake-up over the plan's 1.6 us at hot crossings
+-----------------------------------------------
+
+``make crossings`` at 0afc870 measured wake-up at code 200 between 1.393
+and 1.659 us: the specification's 2 us held everywhere, but the plan's
+1.6 us did not at tt with worst-case passives, 85 C, 2.7 V (1.659 us) and at
+fs, 85 C, 2.7 V (1.645 us). The waveforms of the first case (the wake deck
+of that crossing run, run again directly with ngspice with every node of the
+path saved; schematic cells with the extracted array) show two causes.
+Before the code load, VCAS rose from its replica (45.5 plus 10 kohm) with a
+time constant of about 150 ns, so the collector lines
+were still rising at the load, and the reference group's collector took its
+charge from node A. After the load, the output and dump lines fall 0.8 V
+together, the cascode drains kick VCAS by 6 mV, and as VCAS recovers every
+collector line moves with it and the array's collector-base capacitance
+drags the base line: the base was 0.6 mV low at the load and rang about
+0.4 mV while the mirror loop recovered, 1 to 2 % of the output.
+
+Each attempt was the same deck at that crossing, with the cells edited in
+place (settling to 1 LSB from PD release; first figure is the baseline
+1.67 us, read from the saved waveform):
+
+- PRE held for three periods instead of two: 1.67 us, node A within 10 mV
+  at 0.907 us instead of 0.956 us;
+- VCAS replica at four times the current with a quarter of the
+  resistance: 1.51 us, and 1.36 us with PRE three periods; but that is
+  about 26 uA more from VDD (four more reference units and two more
+  start-bias copies), and the active current at tt was already 127.9 uA of
+  the specification's 150 uA in the clean-clone run of ab02aaa;
+- replica at twice the current, PRE three periods: 1.62 us;
+- bypass capacitor on VCAS doubled to 2 pF, PRE three periods: 1.62 us;
+- replica at twice the current and a 2 pF bypass: 1.39 us (1.36 us with
+  PRE three periods), but 1.54 us at ff, 85 C, 2.7 V and 1.59 us at fs,
+  85 C, 2.7 V;
+- replica at twice the current and a 3 pF bypass: 1.41 us, 1.34 us at ff,
+  85 C and 1.36 us at fs, 85 C.
+
+The last is built: ``vcas_bias`` carries 17.6 uA at tt through 22.8 plus
+5.2 kohm, with a 3 pF gate-oxide bypass, about 8.8 uA more from VDD. Run
+the same way at the three corners, the two kept crossing rows and the seven
+crossings, wake-up took 1.32 to 1.41 us. PRE stays at two periods: with
+three, node A ended the precharge 18 mV under its final value at fast,
+too close to erring high for no gain in the total.
