@@ -4,9 +4,9 @@ zarva-ladder dnl: group currents of the whole core at code 127, one operating po
 * SOLVER AID
 * Newton's method from the starting point here did not converge for the whole
 * core's operating point within 1,000 iterations at tt, so the first 100
-* iterations are skipped and gmin stepping starts at once. A 1 Tohm shunt from every node to ground cuts the
-* gmin stepping by about a tenth; it adds a few picoamperes to each group
-* current of 100 nA or more, under 0.0001 LSB.
+* iterations are skipped and gmin stepping starts at once. A 1 Tohm shunt
+* from every node to ground cuts the gmin stepping by about a tenth; it adds
+* a few picoamperes to each group current of 100 nA or more, under 0.0001 LSB.
 .option noopiter rshunt=1e12
 
 * CORE, EVERY GROUP LINE THROUGH AN AMMETER

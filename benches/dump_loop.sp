@@ -4,14 +4,16 @@ zarva-ladder dump_loop: dump buffer loop gain at codes 0, 128 and 255, Tian prob
 * SOLVER AID
 * This bench has no transient to start from: its operating point of the whole
 * core converged by gmin stepping or not by chance of the pivot order (it
-* failed at slow with KLU, and at fs, -40 C with the sparse solver). A 1 Tohm
-* shunt from every node to ground lets it converge at every corner and
-* crossing. At codes 128 and 255 it moves no figure. At code 0 IOUT carries no
-* current and its level is set by picoamperes, so the shunt's few picoamperes
-* pull it out of deep triode: the buffer's loop then has a crossing with
-* 98 to 133 degrees of margin where without the shunt it had none at some
-* corners (design notes, "Dump loop at code 0, fast"). This bench only.
-.option rshunt=1e12
+* failed at slow with KLU, and at fs, -40 C with the sparse solver; with the
+* VCAS replica at 17.6 uA it failed at slow with a 1 Tohm shunt too). A
+* 100 Gohm shunt from every node to ground lets it converge at every corner
+* and crossing. At codes 128 and 255 it moves no figure. At code 0 IOUT
+* carries no current and its level is set by picoamperes, so the shunt's few
+* tens of picoamperes pull it out of deep triode: the buffer's loop then has
+* a crossing with 109 to 133 degrees of margin where without the shunt it
+* had none at some corners (design notes, "Dump loop at code 0, fast"). This
+* bench only.
+.option rshunt=1e11
 
 * CORE, LOOP CUT AT THE DUMP BUFFER OUTPUT
 XDUT vdd 0 vddl vssr vref iout en_l 0 s0 s1 s2 s3 s4 s5 s6 b0 b1 b2 b3 b4 vdd_ok

@@ -240,6 +240,309 @@ Rows, each at its worst crossing:
 - row dump_loop_pm, met on the schematic: 110.6308 deg (at least 45) at ff_hot_low; 17 values from 110.63 to 132.09
 - row vdd_monitor_trip, met on the schematic: 2.585455 V (at least 2.2, at most 2.65) at fs_cold; 7 values from 2.4289 to 2.5855
 
+Run of 2026-12-25 at commit ca1f777
+-----------------------------------
+
+With the VCAS replica at twice the current with half the resistance and a
+3 pF bypass (design notes, "Wake-up over the plan's 1.6 us at hot
+crossings"). The runner wrote "ca1f777 with uncommitted changes": the only
+change was the rewrapping of a comment in the dnl bench, which this run does
+not use. Every run printed its figures and every row is met. Wake-up at code
+200 takes 1.324 to 1.411 us, within the plan's 1.6 us at every crossing. Of
+the plan's phases, measured from PD release: the reference current is within
+1 % by 0.456 to 0.529 us (0.21 to 0.28 us after EN, budget 0.35 us), and the
+output within 1 LSB 0.08 to 0.16 us after the code load (budget 0.3 us); but
+node A comes within 10 mV only 0.76 to 0.98 us after PD release, over the
+0.85 us share (0.6 us after EN) at sf and fs at 85 C and at tt with
+worst-case passives, 85 C, where its precharge ends 171 to 210 mV low;
+``signoff/pending`` lists it. Wake phases from the wake bench's figures
+(times from PD release):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - reference within 1 % (us)
+     - node A within 10 mV (us)
+     - node A at the end of PRE (mV)
+     - output within 1 LSB after the load (us)
+     - total (us)
+   * - ss_cold_high
+     - 0.469
+     - 0.831
+     - -111
+     - 0.085
+     - 1.333
+   * - ff_hot_low
+     - 0.456
+     - 0.765
+     - -118
+     - 0.091
+     - 1.340
+   * - tt_passives_wcs_hot_low
+     - 0.529
+     - 0.979
+     - -210
+     - 0.163
+     - 1.411
+   * - sf_cold
+     - 0.492
+     - 0.788
+     - -146
+     - 0.076
+     - 1.324
+   * - sf_hot
+     - 0.491
+     - 0.869
+     - -171
+     - 0.100
+     - 1.348
+   * - fs_cold
+     - 0.500
+     - 0.794
+     - -148
+     - 0.083
+     - 1.331
+   * - fs_hot
+     - 0.500
+     - 0.879
+     - -174
+     - 0.107
+     - 1.356
+
+Raw table as the runner wrote it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Crossing
+     - Figures
+   * - vi_loop
+     - ss_cold_high
+     - iref_ua=2.939, mirror_error_pct=0.0057307, dc_gain_db=92.655, pm_deg=80.126, ugf_hz=2.7517e+07, opamp_out_max_v=3.6
+   * - vi_loop
+     - ff_hot_low
+     - iref_ua=3.5181, mirror_error_pct=0.0074791, dc_gain_db=89.807, pm_deg=65.17, ugf_hz=2.0117e+07, opamp_out_max_v=2.7
+   * - vi_loop
+     - tt_passives_wcs_hot_low
+     - iref_ua=2.8787, mirror_error_pct=0.006147, dc_gain_db=90.28, pm_deg=72.685, ugf_hz=1.4291e+07, opamp_out_max_v=2.7
+   * - vi_loop
+     - sf_cold
+     - iref_ua=3.2327, mirror_error_pct=0.0031919, dc_gain_db=91.41, pm_deg=71.906, ugf_hz=2.4255e+07, opamp_out_max_v=2.7
+   * - vi_loop
+     - sf_hot
+     - iref_ua=3.1665, mirror_error_pct=0.0067532, dc_gain_db=90.128, pm_deg=68.82, ugf_hz=1.6665e+07, opamp_out_max_v=2.7
+   * - vi_loop
+     - fs_cold
+     - iref_ua=3.2326, mirror_error_pct=0.0028828, dc_gain_db=91.248, pm_deg=72.562, ugf_hz=2.3618e+07, opamp_out_max_v=2.7
+   * - vi_loop
+     - fs_hot
+     - iref_ua=3.1665, mirror_error_pct=0.0061932, dc_gain_db=89.977, pm_deg=69.411, ugf_hz=1.6292e+07, opamp_out_max_v=2.7
+   * - mirror_loop
+     - ss_cold_high
+     - ugf_hz=3.7312e+06, phase_deg=-117.88, pm_deg=62.119, dc_gain_db=72.336
+   * - mirror_loop
+     - ff_hot_low
+     - ugf_hz=3.3392e+06, phase_deg=-124.64, pm_deg=55.356, dc_gain_db=71.656
+   * - mirror_loop
+     - tt_passives_wcs_hot_low
+     - ugf_hz=2.253e+06, phase_deg=-122.81, pm_deg=57.187, dc_gain_db=67.134
+   * - mirror_loop
+     - sf_cold
+     - ugf_hz=4.4781e+06, phase_deg=-118.9, pm_deg=61.099, dc_gain_db=74.083
+   * - mirror_loop
+     - sf_hot
+     - ugf_hz=2.7185e+06, phase_deg=-123.84, pm_deg=56.156, dc_gain_db=69.596
+   * - mirror_loop
+     - fs_cold
+     - ugf_hz=4.4852e+06, phase_deg=-118.71, pm_deg=61.288, dc_gain_db=74.08
+   * - mirror_loop
+     - fs_hot
+     - ugf_hz=2.721e+06, phase_deg=-123.71, pm_deg=56.289, dc_gain_db=69.597
+   * - dump_loop
+     - ss_cold_high
+     - dc_gain_db=71.055..71.525, pm_deg=124.38..132.77
+   * - dump_loop
+     - ff_hot_low
+     - dc_gain_db=6.6201..72.442, pm_deg=110.63..119.02
+   * - dump_loop
+     - tt_passives_wcs_hot_low
+     - dc_gain_db=30.374..69.522, pm_deg=100.02..120.2
+   * - dump_loop
+     - sf_cold
+     - dc_gain_db=71.779..72.66, pm_deg=121.15..129.35
+   * - dump_loop
+     - sf_hot
+     - dc_gain_db=23.539..70.69, pm_deg=97.94..117.79
+   * - dump_loop
+     - fs_cold
+     - dc_gain_db=72.059..72.879, pm_deg=121.88..130.55
+   * - dump_loop
+     - fs_hot
+     - dc_gain_db=32.401..70.916, pm_deg=100.59..118.53
+   * - unary
+     - ss_cold_high
+     - unary_error_max_pct=0.12267, mirror_ratio_error_pct=0.0049523, helper_vcb_v=-0.41567, helper_ib_na=4.1697, replica_vcb_v=0.64049, replica_vce_v=1.4695, iref_ua=2.9388, iout_ua=20.547
+   * - unary
+     - ff_hot_low
+     - unary_error_max_pct=0.061652, mirror_ratio_error_pct=0.0083325, helper_vcb_v=0.2079, helper_ib_na=-1.7403, replica_vcb_v=0.32323, replica_vce_v=1.0062, iref_ua=3.5179, iout_ua=24.64
+   * - unary
+     - tt_passives_wcs_hot_low
+     - unary_error_max_pct=0.13771, mirror_ratio_error_pct=0.0067989, helper_vcb_v=-0.053546, helper_ib_na=-3.656, replica_vcb_v=0.42172, replica_vce_v=1.1152, iref_ua=2.8786, iout_ua=20.178
+   * - unary
+     - sf_cold
+     - unary_error_max_pct=0.083614, mirror_ratio_error_pct=0.0022133, helper_vcb_v=-0.40715, helper_ib_na=2.7788, replica_vcb_v=0.54813, replica_vce_v=1.3723, iref_ua=3.2325, iout_ua=22.609
+   * - unary
+     - sf_hot
+     - unary_error_max_pct=0.091142, mirror_ratio_error_pct=0.0075129, helper_vcb_v=-0.040215, helper_ib_na=-2.5255, replica_vcb_v=0.37291, replica_vce_v=1.0598, iref_ua=3.1663, iout_ua=22.184
+   * - unary
+     - fs_cold
+     - unary_error_max_pct=0.13458, mirror_ratio_error_pct=0.0018881, helper_vcb_v=-0.40724, helper_ib_na=4.4001, replica_vcb_v=0.59665, replica_vce_v=1.4209, iref_ua=3.2325, iout_ua=22.597
+   * - unary
+     - fs_hot
+     - unary_error_max_pct=0.073429, mirror_ratio_error_pct=0.0069703, helper_vcb_v=-0.040324, helper_ib_na=-1.9991, replica_vcb_v=0.42231, replica_vce_v=1.1093, iref_ua=3.1663, iout_ua=22.18
+   * - step
+     - ss_cold_high
+     - before=1.165e-05, late=1.1742e-05, last_out=1.2083e-07, settle_ns=20.328, step_na=91.611, final_drift_na=-0.018578
+   * - step
+     - ff_hot_low
+     - before=1.397e-05, late=1.4081e-05, last_out=1.2543e-07, settle_ns=24.934, step_na=109.97, final_drift_na=-0.16805
+   * - step
+     - tt_passives_wcs_hot_low
+     - before=1.144e-05, late=1.153e-05, last_out=1.2661e-07, settle_ns=26.11, step_na=90.011, final_drift_na=0.26052
+   * - step
+     - sf_cold
+     - before=1.2819e-05, late=1.2919e-05, last_out=1.188e-07, settle_ns=18.299, step_na=100.86, final_drift_na=0.0037888
+   * - step
+     - sf_hot
+     - before=1.2578e-05, late=1.2677e-05, last_out=1.2614e-07, settle_ns=25.637, step_na=99.052, final_drift_na=0.092464
+   * - step
+     - fs_cold
+     - before=1.2812e-05, late=1.2913e-05, last_out=1.2042e-07, settle_ns=19.915, step_na=100.81, final_drift_na=-0.0032543
+   * - step
+     - fs_hot
+     - before=1.2576e-05, late=1.2674e-05, last_out=1.2645e-07, settle_ns=25.954, step_na=99.046, final_drift_na=0.24614
+   * - wake
+     - ss_cold_high
+     - en_edge=9.2608e-06, pre_end=9.511e-06, load_edge=1.0261e-05, out_1lsb=1.0346e-05, iref_error_load=5.2713e-08, nodea_error_load=0.00017235, base_error_load=0.00014691, iref_1pct=9.4813e-06, iref_03pct=9.4907e-06, nodea_10mv=9.8438e-06, en_us=0.24828, iref_1pct_us=0.46876, iref_03pct_us=0.47824, nodea_10mv_us=0.8313, load_us=1.2483, settle_us=1.3334, nodea_at_pre=1.3845, base_at_pre=0.55995, pre_end_us=0.49845, nodea_pre_end_mv=-111.14, base_pre_end_mv=-107.73, nodea_at_load=1.4955, base_at_load=0.66753, gate_at_load=2.9597, nodea_load_mv=-0.17269, base_load_mv=-0.14687, cancel_gate_load_mv=0.16403, iout_final_ua=18.346, iref_final_ua=2.9388, nodea_final_v=1.4957 and 2 more
+   * - wake
+     - ff_hot_low
+     - en_edge=9.2608e-06, pre_end=9.5109e-06, load_edge=1.0261e-05, out_1lsb=1.0352e-05, iref_error_load=3.0922e-08, nodea_error_load=6.2568e-05, base_error_load=5.0277e-05, iref_1pct=9.4682e-06, iref_03pct=9.5281e-06, nodea_10mv=9.7772e-06, base_01mv=1.0169e-05, en_us=0.24827, iref_1pct_us=0.4557, iref_03pct_us=0.5156, nodea_10mv_us=0.76467, base_01mv_us=1.157, load_us=1.2483, settle_us=1.3397, nodea_at_pre=0.99364, base_at_pre=0.32396, pre_end_us=0.49838, nodea_pre_end_mv=-118.46, base_pre_end_mv=-106.73, nodea_at_load=1.112, base_at_load=0.43065, gate_at_load=2.3773, nodea_load_mv=-0.062863, base_load_mv=-0.050301, cancel_gate_load_mv=0.48394, iout_final_ua=22 and 4 more
+   * - wake
+     - tt_passives_wcs_hot_low
+     - en_edge=9.2608e-06, pre_end=9.5109e-06, load_edge=1.0261e-05, out_1lsb=1.0424e-05, iref_error_load=1.6337e-07, nodea_error_load=0.00089695, base_error_load=0.00023478, iref_1pct=9.5412e-06, iref_03pct=9.6092e-06, nodea_10mv=9.9914e-06, en_us=0.24828, iref_1pct_us=0.52867, iref_03pct_us=0.59666, nodea_10mv_us=0.97893, load_us=1.2483, settle_us=1.4114, nodea_at_pre=0.92395, base_at_pre=0.22734, pre_end_us=0.49836, nodea_pre_end_mv=-209.6, base_pre_end_mv=-213.96, nodea_at_load=1.1326, base_at_load=0.44106, gate_at_load=2.2783, nodea_load_mv=-0.89743, base_load_mv=-0.23475, cancel_gate_load_mv=-0.017104, iout_final_ua=18.016, iref_final_ua=2.8786, nodea_final_v=1.1335 and 2 more
+   * - wake
+     - sf_cold
+     - en_edge=9.2608e-06, pre_end=9.5109e-06, load_edge=1.0261e-05, out_1lsb=1.0337e-05, iref_error_load=4.4626e-08, nodea_error_load=9.9633e-05, base_error_load=8.4028e-05, iref_1pct=9.5046e-06, iref_03pct=9.5639e-06, nodea_10mv=9.8002e-06, base_01mv=1.0242e-05, en_us=0.24828, iref_1pct_us=0.49208, iref_03pct_us=0.55138, nodea_10mv_us=0.78766, base_01mv_us=1.2297, load_us=1.2483, settle_us=1.3244, nodea_at_pre=1.3408, base_at_pre=0.52106, pre_end_us=0.49835, nodea_pre_end_mv=-146.36, base_pre_end_mv=-142.45, nodea_at_load=1.4871, base_at_load=0.66342, gate_at_load=2.1534, nodea_load_mv=-0.099459, base_load_mv=-0.084069, cancel_gate_load_mv=1.5207, iout_final_ua=20.187 and 4 more
+   * - wake
+     - sf_hot
+     - en_edge=9.2608e-06, pre_end=9.5107e-06, load_edge=1.0261e-05, out_1lsb=1.0361e-05, iref_error_load=9.4776e-08, nodea_error_load=0.0001212, base_error_load=0.00018289, iref_1pct=9.5033e-06, iref_03pct=9.5684e-06, nodea_10mv=9.8819e-06, en_us=0.24828, iref_1pct_us=0.49078, iref_03pct_us=0.55586, nodea_10mv_us=0.86937, load_us=1.2483, settle_us=1.3482, nodea_at_pre=0.9494, base_at_pre=0.27156, pre_end_us=0.49821, nodea_pre_end_mv=-170.81, base_pre_end_mv=-163.16, nodea_at_load=1.1201, base_at_load=0.43453, gate_at_load=2.3272, nodea_load_mv=-0.12097, base_load_mv=-0.18293, cancel_gate_load_mv=0.084406, iout_final_ua=19.808, iref_final_ua=3.1663, nodea_final_v=1.1202 and 2 more
+   * - wake
+     - fs_cold
+     - en_edge=9.2608e-06, pre_end=9.5106e-06, load_edge=1.0261e-05, out_1lsb=1.0344e-05, iref_error_load=5.0597e-08, nodea_error_load=0.00012033, base_error_load=0.00010094, iref_1pct=9.5129e-06, iref_03pct=9.5814e-06, nodea_10mv=9.8069e-06, en_us=0.24828, iref_1pct_us=0.50041, iref_03pct_us=0.56894, nodea_10mv_us=0.79439, load_us=1.2483, settle_us=1.3311, nodea_at_pre=1.3395, base_at_pre=0.51908, pre_end_us=0.49807, nodea_pre_end_mv=-147.7, base_pre_end_mv=-144.41, nodea_at_load=1.4871, base_at_load=0.66339, gate_at_load=2.1053, nodea_load_mv=-0.12029, base_load_mv=-0.10091, cancel_gate_load_mv=1.9188, iout_final_ua=20.176, iref_final_ua=3.2325, nodea_final_v=1.4872 and 2 more
+   * - wake
+     - fs_hot
+     - en_edge=9.2608e-06, pre_end=9.5106e-06, load_edge=1.0261e-05, out_1lsb=1.0368e-05, iref_error_load=1.0713e-07, nodea_error_load=0.00017603, base_error_load=0.00023835, iref_1pct=9.5123e-06, iref_03pct=9.5854e-06, nodea_10mv=9.8919e-06, en_us=0.24828, iref_1pct_us=0.49976, iref_03pct_us=0.57287, nodea_10mv_us=0.87936, load_us=1.2483, settle_us=1.3558, nodea_at_pre=0.94598, base_at_pre=0.26846, pre_end_us=0.49808, nodea_pre_end_mv=-174.35, base_pre_end_mv=-166.26, nodea_at_load=1.1201, base_at_load=0.43447, gate_at_load=2.2778, nodea_load_mv=-0.1765, base_load_mv=-0.23836, cancel_gate_load_mv=0.096676, iout_final_ua=19.804, iref_final_ua=3.1663, nodea_final_v=1.1203 and 2 more
+   * - pd
+     - ss_cold_high
+     - ivdd=-1.2354e-09, ivddl=-1.2227e-08, ivdd_na=1.2354, ivddl_na=12.227, collector_max_v=0.00016901
+   * - pd
+     - ff_hot_low
+     - ivdd=-5.0713e-09, ivddl=-1.4854e-07, ivdd_na=5.0713, ivddl_na=148.54, collector_max_v=0.0009049
+   * - pd
+     - tt_passives_wcs_hot_low
+     - ivdd=-2.8587e-09, ivddl=-3.2407e-08, ivdd_na=2.8587, ivddl_na=32.407, collector_max_v=0.00020217
+   * - pd
+     - sf_cold
+     - ivdd=-1.1116e-09, ivddl=-2.0131e-08, ivdd_na=1.1116, ivddl_na=20.131, collector_max_v=0.0001798
+   * - pd
+     - sf_hot
+     - ivdd=-2.9339e-09, ivddl=-4.4486e-08, ivdd_na=2.9339, ivddl_na=44.486, collector_max_v=0.00019314
+   * - pd
+     - fs_cold
+     - ivdd=-1.1171e-09, ivddl=-1.4734e-08, ivdd_na=1.1171, ivddl_na=14.734, collector_max_v=0.00017123
+   * - pd
+     - fs_hot
+     - ivdd=-2.8505e-09, ivddl=-3.1586e-08, ivdd_na=2.8505, ivddl_na=31.586, collector_max_v=0.00042668
+   * - vdd_monitor
+     - ss_cold_high
+     - t_up=1.4049e-05, t_down=5.8217e-05, vdd_up=2.5287, vdd_down=0.32094, ivdd_valid=-1.4746e-14, ivddl_valid=-1.214e-08, ivdd_na=1.4746e-05, ivddl_na=12.14
+   * - vdd_monitor
+     - ff_hot_low
+     - t_up=1.8436e-05, t_down=5.7497e-05, vdd_up=2.4888, vdd_down=0.33796, ivdd_valid=-9.3019e-12, ivddl_valid=-4.8678e-08, ivdd_na=0.0093019, ivddl_na=48.678
+   * - vdd_monitor
+     - tt_passives_wcs_hot_low
+     - t_up=1.8455e-05, t_down=5.7868e-05, vdd_up=2.4914, vdd_down=0.2878, ivdd_valid=-2.43e-12, ivddl_valid=-1.8785e-08, ivdd_na=0.00243, ivddl_na=18.785
+   * - vdd_monitor
+     - sf_cold
+     - t_up=1.82e-05, t_down=5.6422e-05, vdd_up=2.457, vdd_down=0.48298, ivdd_valid=-2.046e-14, ivddl_valid=-1.9687e-08, ivdd_na=2.046e-05, ivddl_na=19.687
+   * - vdd_monitor
+     - sf_hot
+     - t_up=1.7992e-05, t_down=5.7353e-05, vdd_up=2.4289, vdd_down=0.35734, ivdd_valid=-2.4064e-12, ivddl_valid=-2.0824e-08, ivdd_na=0.0024064, ivddl_na=20.824
+   * - vdd_monitor
+     - fs_cold
+     - t_up=1.9152e-05, t_down=5.8275e-05, vdd_up=2.5855, vdd_down=0.23293, ivdd_valid=-8.5372e-15, ivddl_valid=-1.4407e-08, ivdd_na=8.5372e-06, ivddl_na=14.407
+   * - vdd_monitor
+     - fs_hot
+     - t_up=1.8931e-05, t_down=5.8422e-05, vdd_up=2.5557, vdd_down=0.21309, ivdd_valid=-3.5824e-12, ivddl_valid=-1.7017e-08, ivdd_na=0.0035824, ivddl_na=17.017
+
+Runs that printed no figures: none.
+
+Rows, each at its worst crossing:
+
+- row unary, met on the schematic: 0.1377119 % (at most 1) at tt_passives_wcs_hot_low; 7 values from 0.061652 to 0.13771
+- row wake, met on the schematic: 1.41136 us (at most 2) at tt_passives_wcs_hot_low; 7 values from 1.3244 to 1.4114
+- row step, met on the schematic: 26.1097 ns (at most 100) at tt_passives_wcs_hot_low; 7 values from 18.299 to 26.11
+- row pd_current, met on the schematic: 5.071332 nA (at most 50) at ff_hot_low; 7 values from 1.1116 to 5.0713
+- row vi_loop_pm, met on the schematic: 65.17036 deg (at least 45) at ff_hot_low; 7 values from 65.17 to 80.126
+- row mirror_loop_pm, met on the schematic: 55.3556 deg (at least 45) at ff_hot_low; 7 values from 55.356 to 62.119
+- row dump_loop_pm, met on the schematic: 97.94003 deg (at least 45) at sf_hot; 21 values from 97.94 to 132.77
+- row vdd_monitor_trip, met on the schematic: 2.585455 V (at least 2.2, at most 2.65) at fs_cold; 7 values from 2.4289 to 2.5855
+
+After this run ``dump_loop`` lost its operating point at slow in a
+``signoff sim`` run (design notes, "Dump loop's operating point at slow
+after the VCAS change"), and the bench's shunt went from 1 Tohm to 100 Gohm.
+The seven ``dump_loop`` decks of this run were run again directly with
+ngspice with only that option changed; margins at codes 0, 128 and 255
+(degrees):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - code 0
+     - code 128
+     - code 255
+   * - ss_cold_high
+     - 132.81
+     - 130.59
+     - 124.39
+   * - ff_hot_low
+     - 109.14
+     - 116.86
+     - 110.63
+   * - tt_passives_wcs_hot_low
+     - 117.90
+     - 120.20
+     - 113.57
+   * - sf_cold
+     - 129.44
+     - 126.96
+     - 121.15
+   * - sf_hot
+     - 113.77
+     - 117.79
+     - 111.55
+   * - fs_cold
+     - 130.63
+     - 127.98
+     - 121.88
+   * - fs_hot
+     - 116.77
+     - 118.53
+     - 112.00
+
 Self-heating comparison
 -----------------------
 

@@ -387,3 +387,21 @@ the same way at the three corners, the two kept crossing rows and the seven
 crossings, wake-up took 1.32 to 1.41 us. PRE stays at two periods: with
 three, node A ended the precharge 18 mV under its final value at fast,
 too close to erring high for no gain in the total.
+
+Dump loop's operating point at slow after the VCAS change
+---------------------------------------------------------
+
+With the VCAS replica at 17.6 uA and a 3 pF bypass, ``signoff sim`` of
+``dump_loop`` at commit ca1f777 lost its operating point at slow (gmin and
+source stepping failed, then the transient operating point stopped with
+"timestep too small" at the replica's rppd resistor), where the same bench
+had converged before the change; tt and fast ran. Run again directly with
+ngspice from that run folder: the deck with an ``op`` first, as before
+ad61ce2, failed the same way, so the cause was the changed circuit's
+gmin-stepping path, not the bench's reading of the logic level. Skipping
+the Newton start (``noopiter``) and 20 gmin steps failed too; a 100 Gohm
+shunt in place of 1 Tohm converged at slow and, run the same way, at tt,
+fast and the seven crossings. Codes 128 and 255 kept their margins within
+0.01 degree of the 1 Tohm runs; at code 0, where the shunt sets IOUT's
+level, the margin moved from 97.8 to 132.8 degrees to 109.1 to 132.8. The
+bench now uses the 100 Gohm shunt.

@@ -141,11 +141,16 @@ runs at corner crossings. Each row was seen in a simulation or in the files.
      - Start bias that needs no loop current (``start_bias``) for the op-amp
        and the precharge; node A precharged by a source follower to a
        replica level that errs low (``nodea_precharge``), during PRE from EN;
-       lead network retuned; WAKE_CYCLES 8.
+       lead network retuned; WAKE_CYCLES 8; VCAS replica at 17.6 uA with a
+       3 pF bypass, so the code load's kick on VCAS does not ring the base
+       line (design notes, "Wake-up over the plan's 1.6 us at hot
+       crossings").
      - ``wake`` at every corner, printing each phase; rows
        ``wake_slow_high_supply`` and ``wake_fast_low_supply``; ``make
-       crossings`` (``doc/crossings.rst``): 1.393 to 1.659 us, over the
-       plan's 1.6 us budget at two hot crossings, listed in
+       crossings`` at ca1f777 (``doc/crossings.rst``, schematic cells with
+       the extracted array): 1.324 to 1.411 us, within the plan's 1.6 us;
+       node A's own share (0.6 us after EN) is exceeded at three hot
+       crossings (up to 0.979 us after PD release), listed in
        ``signoff/pending``
    * - R12
      - READY rose 8.6 us before the end of a 10 us VDD ramp with PD low.
