@@ -41,6 +41,15 @@ RB4 code_d b4_q 1k
 .ic v(xdut.xcore.xsb0.xls.a) = {latch_state == 1 ? 0 : 0.2} v(xdut.xcore.xsb0.xls.b) = {latch_state == 1 ? 0.2 : 0}
 .ic v(xdut.xcore.xsb4.xls.a) = {latch_state == 1 ? 0 : 0.2} v(xdut.xcore.xsb4.xls.b) = {latch_state == 1 ? 0.2 : 0}
 
+* SOLVER AID
+* The step estimate taken at one seventh of ngspice's default truncation
+* tolerance. With the default, the step collapsed on the beta helper ('timestep
+* too small') at about 0.9 V of the VDD ramp at slow, with the logic rail at 0
+* and nothing yet conducting. A 10 ns step bound failed there too; a 100 Gohm
+* shunt from every node failed, and its own current moved the VDD figure from
+* 6 to 35 nA.
+.option trtol=1
+
 .control
 save i(VDD) i(VDDL) i(VLOAD)
 let worst = vector(4)

@@ -30,6 +30,14 @@ RB2 low_source b2_q 1k
 RB3 low_source b3_q 1k
 RB4 low_source b4_q 1k
 
+* SOLVER AID
+* The step estimate taken at one seventh of ngspice's default truncation
+* tolerance. With the default, the step collapsed on the beta helper ('timestep
+* too small') at about 0.6 V of the VDD ramp at tt and fast, while the enable
+* shifter flipped and nothing yet conducted. A 10 ns step bound passed this
+* bench too, but not pd_rails; this tolerance passed both at the three corners.
+.option trtol=1
+
 .control
 save i(VRSS) v(en_q) v(xdut.gate)
 tran 10n 14u 0 50n uic

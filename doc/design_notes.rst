@@ -405,3 +405,23 @@ fast and the seven crossings. Codes 128 and 255 kept their margins within
 0.01 degree of the 1 Tohm runs; at code 0, where the shunt sets IOUT's
 level, the margin moved from 97.8 to 132.8 degrees to 109.1 to 132.8. The
 bench now uses the 100 Gohm shunt.
+
+Start-up and rail-order benches stopped in the VDD ramp
+-------------------------------------------------------
+
+The clean-clone CI run of d31457b ended ``SIGNOFF FAIL``: ``startup`` at
+tt and fast and ``pd_rails`` at slow stopped with "timestep too small" on
+the beta helper ``xqh``, at about 0.6 V of the VDD ramp (startup, while the
+enable shifter flipped) and 0.9 V (pd_rails, logic rail at 0), with no
+current yet flowing. The same benches had run in the clean-clone run of
+ab02aaa; the VCAS replica's larger devices and bypass of ad61ce2 changed
+the step sequence, and neither bench had been run again after it. Run
+directly from the CI's run folders: a 10 ns step bound let ``startup`` run
+at the three corners but ``pd_rails`` still stopped at slow; a 100 Gohm
+shunt from every node still stopped, and its own current raised the
+power-down VDD figure from 6 to 35 nA; a tighter truncation estimate
+(``trtol=1``, one seventh of the default) with the 50 ns bound ran both
+benches at tt, slow and fast (``signoff sim``, schematic cells with the
+extracted array): startup 0.203, 0.292 and 0.161 us, rail-order VDD
+current 6.6, 5.7 and 13.1 nA, output 6.1, 5.2 and 6.6 nA. Both benches use
+it.
