@@ -55,6 +55,7 @@ let load_edge = -1
 let iref_1pct = -1
 let iref_03pct = -1
 let nodea_10mv = -1
+let base_1mv = -1
 let base_01mv = -1
 let out_1lsb = -1
 meas tran en_edge when v(en_q)=0.6 rise=1
@@ -64,7 +65,8 @@ meas tran out_1lsb when iout_error=100n cross=LAST
 
 * BIAS MILESTONES
 * Taken before the code load, which kicks node A and BASE. A milestone that the load
-* comes before is left unprinted and not measured.
+* comes before is left unprinted and not measured. The base line is timed within the
+* plan's 1 mV and within 0.1 mV, a 0.5 % current error at -40 C.
 if load_edge > 0
   meas tran iref_error_load find iref_error at=load_edge
   meas tran nodea_error_load find nodea_error at=load_edge
@@ -77,6 +79,9 @@ if load_edge > 0
   end
   if nodea_error_load < 10m
     meas tran nodea_10mv when nodea_error=10m cross=LAST to=load_edge
+  end
+  if base_error_load < 1m
+    meas tran base_1mv when base_error=1m cross=LAST to=load_edge
   end
   if base_error_load < 0.1m
     meas tran base_01mv when base_error=0.1m cross=LAST to=load_edge
@@ -99,6 +104,10 @@ end
 if nodea_10mv > 0
   let nodea_10mv_us = (nodea_10mv - release) * 1e6
   print nodea_10mv_us
+end
+if base_1mv > 0
+  let base_1mv_us = (base_1mv - release) * 1e6
+  print base_1mv_us
 end
 if base_01mv > 0
   let base_01mv_us = (base_01mv - release) * 1e6

@@ -2,12 +2,11 @@ Bench run times
 ===============
 
 CPU time of each bench's run at tt, from ``make bench-times``
-(``benches/time_benches.py``) on 2026-12-24: every run folder that the
-clean-clone CI run of commit ab02aaa left at tt was run again as signoff ran
-it, eight at a time, and each ngspice process's user and system time read
-with ``wait4``. Schematic cells with the extracted npn array. Four other
-ngspice runs shared the machine for part of that time, so a figure may be a
-few seconds high (the dnl run took 25 to 27 s alone the same evening).
+(``benches/time_benches.py``) on 2026-12-25: every run folder that the
+clean-clone CI run of commit a4d63ae left at tt was run again as signoff ran
+it, eight at a time with nothing else running, and each ngspice process's
+user and system time read with ``wait4``; then the array configuration's tt
+folder alone. Schematic cells with the extracted npn array.
 
 .. list-table::
    :header-rows: 1
@@ -16,68 +15,97 @@ few seconds high (the dnl run took 25 to 27 s alone the same evening).
      - CPU at tt (s)
      - Runs in one CI run
    * - function
-     - 329.2
+     - 232.0
      - 3 corners, 1 crossing row
    * - supply_ramp
-     - 249.5
-     - 3 corners
-   * - dump_loop
-     - 212.1
+     - 176.6
      - 3 corners
    * - wake
-     - 210.3
+     - 143.9
      - 3 corners, 2 crossing rows
-   * - drift
-     - 196.0
-     - tt
    * - startup
-     - 115.1
+     - 122.1
+     - 3 corners
+   * - drift
+     - 120.1
+     - tt
+   * - dump_loop
+     - 116.3
+     - 3 corners
+   * - mirror_loop
+     - 71.4
      - 3 corners
    * - pd_rails
-     - 80.5
+     - 67.4
      - 3 corners, 2 rail orders each
-   * - mirror_loop
-     - 79.6
-     - 3 corners
    * - step
-     - 54.2
+     - 35.2
      - 3 corners, 1 crossing row
    * - dnl
-     - 35.0
+     - 16.8
      - 3 corners and 80 mismatch samples
    * - active
-     - 34.9
+     - 15.7
      - tt
    * - unary
-     - 33.6
+     - 13.5
      - 3 corners, 1 crossing row
    * - pd
-     - 23.5
+     - 12.9
      - 3 corners, 1 crossing row
    * - vi_loop
-     - 1.6
+     - 0.8
      - 3 corners
    * - vdd_monitor
-     - 0.4
+     - 0.2
      - 3 corners
-   * - array (array configuration, timed alone)
-     - 31.5
+   * - array (array configuration)
+     - 15.2
      - 3 corners
 
-The dnl bench takes 35 s at tt against its budget of 90 CPU seconds. The
+The dnl bench takes 16.8 s at tt against its budget of 90 CPU seconds. The
 function bench is the longest: its pattern starts after the sequencer's
 64-period power-good count (8 us of the 15.25 us run), which the product
 needs and the bench cannot skip; wake, startup and supply_ramp wait through
 the same count.
 
-Clean-clone CI run
-------------------
+The same table of 2026-12-24, from the folders of the CI run of ab02aaa
+with four other ngspice runs sharing the machine for part of the time, gave
+0.9 to 2.5 times these figures (function 329.2 s, dnl 35.0 s, unary 33.6 s,
+startup 115.1 s before its tighter truncation estimate); dnl has since
+skipped its failing Newton start (ad61ce2).
 
-``.ci/run`` on commit ab02aaa in a fresh clone with an empty HOME, on the
-machine's eight cores, on 2026-12-24: 1,874 s of wall time (31 min 14 s),
-``SIGNOFF PASS`` for ``npn_array`` and ``SIGNOFF OPEN`` for
-``zarva_ladder``, exit 0. That is 74 s over the 30-minute aim, and the run
-is listed in ``signoff/pending``. The parts, from its log:
+Clean-clone CI runs
+-------------------
+
+``.ci/run`` on commit a4d63ae in a fresh clone with an empty HOME, on the
+machine's eight cores, on 2026-12-25, with nothing else running: 1,216 s of
+wall time (20 min 16 s), ``SIGNOFF PASS`` for ``npn_array`` and ``SIGNOFF
+OPEN`` for ``zarva_ladder``, exit 0, within the 30-minute aim. The parts,
+from the times of its output files and the checks' own times:
+
+- 166 s before sign-off: the Python environment (10 s), the layout (1 s),
+  and ``signoff extract`` with its LVS for the project's own copy of the
+  extraction (155 s), then ``make test``;
+- the macro's configuration, 1,038 s: spec check 869 s (signoff's own
+  extraction and LVS of the array, then every bench at every corner and
+  crossing row with the 80 mismatch runs), planted fault 173 s;
+- the array's configuration beside it, 366 s (DRC 42 s, extraction 159 s,
+  LVS 160 s, spec 193 s, planted fault 176 s).
+
+The run before it, on d31457b, took 1,294 s and ended ``SIGNOFF FAIL``:
+``startup`` at tt and fast and ``pd_rails`` at slow stopped in their VDD
+ramps (design notes, "Start-up and rail-order benches stopped in the VDD
+ramp").
+
+The earlier runs below took longer. Against ab02aaa, the spec check fell
+from 1,341 to 869 s; the dnl runs are about half as long, and the run of
+ab02aaa may have shared the machine, which its log does not say.
+
+``.ci/run`` on commit ab02aaa, 2026-12-24: 1,874 s of wall time (31 min
+14 s), ``SIGNOFF PASS`` for ``npn_array`` and ``SIGNOFF OPEN`` for
+``zarva_ladder``, exit 0, 74 s over the 30-minute aim. The parts, from its
+log:
 
 - about 250 s before sign-off: the Python environment (24 s alone), the
   layout, and ``signoff extract`` with its LVS, which makes the project's own

@@ -232,8 +232,10 @@ from the reading of the concrete array plan.
      - BASE within 1 mV is a 5 % current error at -40 C; the milestone must
        be 0.1 mV, and the slow mode at most 60 ns.
      - risks wake
-     - Milestone at 0.1 mV; lead network retuned.
-     - ``wake`` (``base_01mv_us``), ``mirror_loop``
+     - Milestone at 0.1 mV beside the plan's 1 mV; lead network retuned.
+     - ``wake`` (``base_01mv_us`` and ``base_1mv_us``; at slow the base line
+       is 0.25 mV from final at the code load, so only the 1 mV milestone
+       is printed there), ``mirror_loop``
    * - R20
      - A base-current cancellation mirror at 15 to 40 nA is slow to wake if
        its gate rests at VDD; a replica collector on VDD at node-A base level

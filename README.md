@@ -19,25 +19,25 @@ IOUT -> load: diode-connected hv PMOS 10u/2u plus 200 fF, to VDD
 
 ## Results
 
-Every row of both configurations at each corner, from the last clean-clone CI run: `.ci/run` on commit ab02aaa, 2026-12-24, with an empty HOME, which ended `SIGNOFF PASS` for `npn_array` and `SIGNOFF OPEN` for `zarva_ladder` (only the rows in `signoff/pending` open) after 1,874 s. The netlist column is signoff's label: `layout` is the extracted npn array alone; `schematic` is the macro's hand-written cells with the extracted npn array in place (the project's own copy of its extraction, capacitance only), since every bench of the macro simulates the drawn array. Mismatch rows give the worst of 80 fixed-seed samples (40 at -40 C and 40 at 85 C, typical process, 2.7 V); the dump loop gives the worst of codes 0, 128 and 255; crossing rows give their one place. Empty cells are corners that a row does not run; `no figure` rows are in `signoff/pending`. The table is written by `doc/results_table.py` from the run's `values.csv` files.
+Every row of both configurations at each corner, from the last clean-clone CI run: `.ci/run` on commit a4d63ae, 2026-12-25, with an empty HOME on eight cores, which ended `SIGNOFF PASS` for `npn_array` and `SIGNOFF OPEN` for `zarva_ladder` (only the rows in `signoff/pending` open), exit 0, after 1,216 s. The netlist column is signoff's label: `layout` is the extracted npn array alone; `schematic` is the macro's hand-written cells with the extracted npn array in place (the project's own copy of its extraction, capacitance only), since every bench of the macro simulates the drawn array. Mismatch rows give the worst of 80 fixed-seed samples (40 at -40 C and 40 at 85 C, typical process, 2.7 V); the dump loop gives the worst of codes 0, 128 and 255; crossing rows give their one place. Empty cells are corners that a row does not run; `no figure` rows are in `signoff/pending`. The table is written by `doc/results_table.py` from the run's `values.csv` files.
 
 | Row | Limit | tt | slow | fast | other places, worst (count) | netlist |
 |---|---|---|---|---|---|---|
 | array_dnl | at most 0.5 LSB | 0.0003 | 0.0004 | 0.0003 |  | layout |
-| dnl | at most 0.5 LSB | 0.0006 | 0.0004 | 0.0016 |  | schematic |
-| dnl_mismatch | at least -0.9 LSB |  |  |  | -0.6899 (80) | schematic |
+| dnl | at most 0.5 LSB | 0.0007 | 0.0006 | 0.0017 |  | schematic |
+| dnl_mismatch | at least -0.9 LSB |  |  |  | -0.69 (80) | schematic |
 | monotonic_mismatch | at least 0 nA |  |  |  | 31.71 (80) | schematic |
-| unary | at most 1.0 % | 0.03088 | 0.1787 | 0.1121 |  | schematic |
-| wake | at most 2.0 us | 1.539 | 1.539 | 1.545 |  | schematic |
-| step | at most 100 ns | 19.96 | 20.13 | 21.3 |  | schematic |
-| pd_current | at most 50 nA | 1.484 | 1.227 | 7.286 |  | schematic |
-| active_current | at most 150 uA | 127.9 |  |  |  | schematic |
+| unary | at most 1.0 % | 0.0309 | 0.1787 | 0.1123 |  | schematic |
+| wake | at most 2.0 us | 1.339 | 1.341 | 1.337 |  | schematic |
+| step | at most 100 ns | 20.64 | 20.96 | 21.74 |  | schematic |
+| pd_current | at most 50 nA | 1.514 | 1.212 | 7.516 |  | schematic |
+| active_current | at most 150 uA | 136.7 |  |  |  | schematic |
 | function_typical | at least 97 and at most 103 nA | 100.1 |  |  |  | schematic |
-| function_corners | at most 1.0 LSB | 0.0166 | 0.0205 | 0.0422 |  | schematic |
-| vi_loop_pm | at least 45 deg | 73.35 | 75.85 | 67.82 |  | schematic |
-| mirror_loop_pm | at least 45 deg | 56.24 | 59.58 | 53.58 |  | schematic |
-| dump_loop_pm | at least 45 deg | 117 (3) | 122.6 (3) | 97.8 (3) |  | schematic |
-| startup | at most 10 us | 0.2007 | 0.289 | 0.159 |  | schematic |
+| function_corners | at most 1.0 LSB | 0.0167 | 0.0153 | 0.0272 |  | schematic |
+| vi_loop_pm | at least 45 deg | 73.45 | 76.04 | 67.87 |  | schematic |
+| mirror_loop_pm | at least 45 deg | 58.34 | 61.89 | 55.6 |  | schematic |
+| dump_loop_pm | at least 45 deg | 117 (3) | 122.6 (3) | 111.6 (3) |  | schematic |
+| startup | at most 10 us | 0.2032 | 0.2922 | 0.1615 |  | schematic |
 | model_inl | at most 0.1 LSB |  |  |  |  | no figure |
 | model_yield | at least 99 % |  |  |  |  | no figure |
 | code128_drift | at most 1.5 % | 1.054 |  |  |  | schematic |
@@ -46,20 +46,20 @@ Every row of both configurations at each corner, from the last clean-clone CI ru
 | flow_violations | at most 0 violations |  |  |  |  | no figure |
 | flow_setup_slack | at least 0 ns |  |  |  |  | no figure |
 | flow_hold_slack | at least 0 ns |  |  |  |  | no figure |
-| vdd_monitor_trip | at least 2.2 and at most 2.65 V | 2.511 | 2.524 | 2.493 |  | schematic |
+| function_slow_high_supply | at most 1.0 LSB |  |  |  | 0.0175 | schematic |
+| wake_slow_high_supply | at most 2.0 us |  |  |  | 1.333 | schematic |
+| wake_fast_low_supply | at most 2.0 us |  |  |  | 1.34 | schematic |
 | ready_after_supply | at least 0 us | 2.889 | 5.136 | 1.886 |  | schematic |
-| pd_rail_order_current | at most 1 uA | 0.006599 | 0.005614 | 0.01282 |  | schematic |
-| pd_rail_order_output | at most 10 nA | 6.074 | 5.115 | 6.591 |  | schematic |
-| wake_slow_high_supply | at most 2.0 us |  |  |  | 1.393 | schematic |
-| wake_fast_low_supply | at most 2.0 us |  |  |  | 1.582 | schematic |
+| pd_rail_order_current | at most 1 uA | 0.006625 | 0.005661 | 0.01314 |  | schematic |
+| pd_rail_order_output | at most 10 nA | 6.095 | 5.176 | 6.614 |  | schematic |
+| step_slow_high_supply | at most 100 ns |  |  |  | 20.33 | schematic |
 | unary_slow_hot | at most 1.0 % |  |  |  | 0.1055 | schematic |
-| step_slow_high_supply | at most 100 ns |  |  |  | 20.1 | schematic |
-| function_slow_high_supply | at most 1.0 LSB |  |  |  | 0.0256 | schematic |
-| pd_slow_high_supply | at most 50 nA |  |  |  | 1.217 | schematic |
+| pd_slow_high_supply | at most 50 nA |  |  |  | 1.235 | schematic |
+| vdd_monitor_trip | at least 2.2 and at most 2.65 V | 2.511 | 2.524 | 2.493 |  | schematic |
 
-The same run caught both planted faults: with the beta helper's collector patched back onto VDD, `unary` failed at every corner (3.39 to 125.8 %, against 1 %); with one B4 unit moved onto S3's collector line in a copy of the layout script, LVS failed.
+The same run caught both planted faults: with the beta helper's collector patched back onto VDD, `unary` failed at every corner (3.39 to 125.8 %, against 1 %); with one B4 unit moved onto S3's collector line in a copy of the layout script, LVS failed (S3 with 330 emitters in the layout against 320 in the schematic, B4 with 150 against 160).
 
-The plan's wake-up budget of 1.6 us is met at the three corners (1.539 to 1.545 us) but not at two corner crossings (1.659 and 1.645 us, `doc/crossings.rst`), and the CI run took 74 s over its 30-minute aim (141 s in a second clean-clone run on ef00a8e, which also ended `SIGNOFF OPEN` with exit 0; `doc/bench_times.rst`); both are listed in `signoff/pending`.
+The plan's wake-up budget of 1.6 us is met at the three corners and the two kept crossing rows (1.333 to 1.341 us) and at the seven corner crossings of `make crossings` at ca1f777 (1.324 to 1.411 us, `doc/crossings.rst`). The plan's share for node A within 10 mV, 0.85 us after PD release, is exceeded at slow (0.895 us) and at three hot crossings (up to 0.979 us), where the precharge ends farthest low; the output's fast settling after the code load makes up for it, and the share is listed in `signoff/pending`. The CI run's parts and each bench's CPU time are in `doc/bench_times.rst`.
 
 ## Pins
 
@@ -73,7 +73,7 @@ The plan's wake-up budget of 1.6 us is met at the three corners (1.539 to 1.545 
 | CLK, RST_N, PD, CODE[7:0] | input | VDDL | 8 MHz clock, reset, power-down, code sampled on the rising edge |
 | READY | output | VDDL | code loaded after wake-up |
 
-An internal monitor reports VDD valid above 2.43 to 2.59 V with VREF settled (the `vdd_monitor` bench on the schematic: 2.49 to 2.52 V at the three corners in the CI run of ab02aaa, 2.43 to 2.59 V at the seven crossings in `make crossings` at 0afc870), and the sequencer holds EN low until VDD has been valid for 64 clock periods (8 us), so PD need not be held during a supply ramp. The count restarts when RST_N is asserted: the first PD release after reset wakes in at most 2 us only when it comes at least 8.5 us after RST_N rises. The monitor compares VDD with VREF, so while VREF itself is still ramping it may report VDD valid early, and READY is then held by the 8 us count alone. A VDD dip is seen only below about 0.3 V.
+An internal monitor reports VDD valid above 2.43 to 2.59 V with VREF settled (the `vdd_monitor` bench on the schematic: 2.49 to 2.52 V at the three corners in the CI run of a4d63ae, 2.43 to 2.59 V at the seven crossings in `make crossings` at ca1f777), and the sequencer holds EN low until VDD has been valid for 64 clock periods (8 us), so PD need not be held during a supply ramp. The count restarts when RST_N is asserted: the first PD release after reset wakes in at most 2 us only when it comes at least 8.5 us after RST_N rises. The monitor compares VDD with VREF, so while VREF itself is still ramping it may report VDD valid early, and READY is then held by the 8 us count alone. A VDD dip is seen only below about 0.3 V.
 
 ## Use
 
