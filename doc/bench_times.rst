@@ -78,7 +78,18 @@ skipped its failing Newton start (ad61ce2).
 Clean-clone CI runs
 -------------------
 
-``.ci/run`` on commit a4d63ae in a fresh clone with an empty HOME, on the
+``.ci/run`` on commit 6f3ec42 (the wake bench's added 1 mV milestone and
+documents changed since a4d63ae) in a fresh clone with an empty HOME, on
+the machine's eight cores, on 2026-12-25, with nothing else running:
+1,252 s of wall time (20 min 52 s), ``SIGNOFF PASS`` for ``npn_array`` and
+``SIGNOFF OPEN`` for ``zarva_ladder``, exit 0, within the 30-minute aim.
+Its parts, read the same way as below: 171 s before sign-off (Python
+environment 12 s, extraction 158 s); the macro's configuration 1,082 s
+(spec check 896 s, planted fault 179 s); the array's configuration 386 s
+beside it (DRC 40 s, extraction 161 s, LVS 161 s, spec 199 s, planted fault
+190 s). Its table of results is the README's.
+
+The run before it, ``.ci/run`` on commit a4d63ae in a fresh clone with an empty HOME, on the
 machine's eight cores, on 2026-12-25, with nothing else running: 1,216 s of
 wall time (20 min 16 s), ``SIGNOFF PASS`` for ``npn_array`` and ``SIGNOFF
 OPEN`` for ``zarva_ladder``, exit 0, within the 30-minute aim. The parts,
@@ -93,7 +104,7 @@ from the times of its output files and the checks' own times:
 - the array's configuration beside it, 366 s (DRC 42 s, extraction 159 s,
   LVS 160 s, spec 193 s, planted fault 176 s).
 
-The run before it, on d31457b, took 1,294 s and ended ``SIGNOFF FAIL``:
+The run on d31457b took 1,294 s and ended ``SIGNOFF FAIL``:
 ``startup`` at tt and fast and ``pd_rails`` at slow stopped in their VDD
 ramps (design notes, "Start-up and rail-order benches stopped in the VDD
 ramp").

@@ -425,3 +425,20 @@ benches at tt, slow and fast (``signoff sim``, schematic cells with the
 extracted array): startup 0.203, 0.292 and 0.161 us, rail-order VDD
 current 6.6, 5.7 and 13.1 nA, output 6.1, 5.2 and 6.6 nA. Both benches use
 it.
+
+Base line later than the plan's wake-up share
+---------------------------------------------
+
+The wake bench timed the base line only within 0.1 mV (design review,
+R19), which at slow it does not reach before the code load (0.25 mV from
+final there), so the plan's own phase, the base line within 1 mV, was not
+printed at slow. The bench times both since 6f3ec42. In the clean-clone CI
+run of 6f3ec42 (schematic cells with the extracted array) the base line is
+within 1 mV 0.861 to 1.072 us after PD release, 0.10 to 0.18 us after node
+A is within 10 mV, and later than the plan's 0.85 us at every corner and
+both kept crossing rows; the total, 1.333 to 1.341 us, stays within the
+plan's 1.6 us because the output settles within 0.09 us of the code load.
+The base line follows node A through the helper and ends the precharge as
+far low (236 mV at slow), so its 1 mV window needs one more decade of the
+loop's settling than node A's 10 mV window. No fix was tried; the share is
+listed in the pending list with node A's.

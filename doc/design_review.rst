@@ -149,8 +149,11 @@ runs at corner crossings. Each row was seen in a simulation or in the files.
        ``wake_slow_high_supply`` and ``wake_fast_low_supply``; ``make
        crossings`` at ca1f777 (``doc/crossings.rst``, schematic cells with
        the extracted array): 1.324 to 1.411 us, within the plan's 1.6 us;
-       node A's own share (0.6 us after EN) is exceeded at three hot
-       crossings (up to 0.979 us after PD release), listed in
+       the clean-clone CI run of 6f3ec42: 1.333 to 1.341 us at the three
+       corners and both rows. The share of node A and the base line (0.6 us
+       after EN) is exceeded: node A at slow (0.895 us after PD release) and
+       at three hot crossings (up to 0.979 us), the base line within 1 mV at
+       every corner of that run (0.861 to 1.072 us); listed in
        ``signoff/pending``
    * - R12
      - READY rose 8.6 us before the end of a 10 us VDD ramp with PD low.
@@ -199,9 +202,10 @@ runs at corner crossings. Each row was seen in a simulation or in the files.
      - The dnl bench reads all twelve group currents at one operating point
        through ammeters on the group lines and checks the output current at
        code 127 against their sum (``steering_error_lsb``).
-     - ``doc/bench_times.rst``: dnl 35 CPU s at tt; the clean-clone CI
-       run of ab02aaa took 1,874 s, 74 s over the aim, listed in
-       ``signoff/pending``
+     - ``doc/bench_times.rst``: dnl 16.8 CPU s at tt (``make
+       bench-times`` on the folders of the CI run of a4d63ae); the
+       clean-clone CI run of 6f3ec42 took 1,252 s, within the aim (1,874 s
+       on ab02aaa, 74 s over)
 
 Reading of the plan's changes
 -----------------------------
