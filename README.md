@@ -106,6 +106,6 @@ Two more records outside CI: `make selft` runs the unary bench at tt with the np
 | zarva_ladder/ | linearity measurement used by the benches' post scripts |
 | tests/ | pytest tests of the measurement and layout code; `cases/` holds inputs written here, `faults/` the planted faults |
 | signoff/ | sign-off configurations, the project's copies of the locked limits, and the pending list |
-| doc/ | design review, design notes, crossing runs, bench CPU times, layout picture, and `results_table.py`, which writes the results table above |
+| doc/ | design review, design notes, crossing runs, bench CPU times, the drawn array's picture with its area and extracted capacitances (`array_layout.rst`, table written by `array_table.py`), and `results_table.py`, which writes the results table above |
 
 Tools used where they lie on the machine: ngspice 45 with d_cosim, Icarus Verilog, Magic, Netgen and KLayout (through `signoff`), and Python 3.
