@@ -19,7 +19,7 @@ The table below is written by ``doc/array_table.py`` (``build/venv/bin/python
 doc/array_table.py build/layout/npn_array.extracted.spice
 build/layout/npn_array.gds``) from the project's own copy of the array's
 extraction (Magic through ``signoff extract``, capacitance only, no wire
-resistance) and the drawn GDS, as the clean-clone CI run of 6f3ec42 built
+resistance) and the drawn GDS, as the clean-clone CI run of 0517475 built
 them. The extraction built again in the working copy from the same layout
 script was the same, line for line. The capacitances are wiring only: each
 npn13G2's own junction capacitances are in the kit's model. A collector

@@ -78,19 +78,27 @@ skipped its failing Newton start (ad61ce2).
 Clean-clone CI runs
 -------------------
 
-``.ci/run`` on commit 6f3ec42 (the wake bench's added 1 mV milestone and
-documents changed since a4d63ae) in a fresh clone with an empty HOME, on
-the machine's eight cores, on 2026-12-25, with nothing else running:
-1,252 s of wall time (20 min 52 s), ``SIGNOFF PASS`` for ``npn_array`` and
+``.ci/run`` on commit 0517475 (the array's capacitance table, its tests and
+documents added since 6f3ec42) in a fresh clone with an empty HOME, on the
+machine's eight cores, on 2026-12-25, with nothing else running: 1,269 s of
+wall time (21 min 9 s), ``SIGNOFF PASS`` for ``npn_array`` and ``SIGNOFF
+OPEN`` for ``zarva_ladder``, exit 0, within the 30-minute aim, with the same
+results table as 6f3ec42. Its parts: 188 s before sign-off (Python
+environment 12 s, extraction 176 s); the macro's configuration 1,078 s
+(spec check 905 s, planted fault 170 s); the array's configuration 420 s
+beside it (DRC 38 s, extraction 172 s, LVS 175 s, spec 216 s, planted fault
+201 s). Its table of results is the README's.
+
+The run before it, on commit 6f3ec42 (the wake bench's added 1 mV
+milestone and documents changed since a4d63ae), the same way: 1,252 s of wall time (20 min 52 s), ``SIGNOFF PASS`` for ``npn_array`` and
 ``SIGNOFF OPEN`` for ``zarva_ladder``, exit 0, within the 30-minute aim.
 Its parts, read the same way as below: 171 s before sign-off (Python
 environment 12 s, extraction 158 s); the macro's configuration 1,082 s
 (spec check 896 s, planted fault 179 s); the array's configuration 386 s
 beside it (DRC 40 s, extraction 161 s, LVS 161 s, spec 199 s, planted fault
-190 s). Its table of results is the README's.
+190 s).
 
-The run before it, ``.ci/run`` on commit a4d63ae in a fresh clone with an empty HOME, on the
-machine's eight cores, on 2026-12-25, with nothing else running: 1,216 s of
+The run before it, on commit a4d63ae, the same way: 1,216 s of
 wall time (20 min 16 s), ``SIGNOFF PASS`` for ``npn_array`` and ``SIGNOFF
 OPEN`` for ``zarva_ladder``, exit 0, within the 30-minute aim. The parts,
 from the times of its output files and the checks' own times:

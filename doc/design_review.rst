@@ -204,8 +204,8 @@ runs at corner crossings. Each row was seen in a simulation or in the files.
        code 127 against their sum (``steering_error_lsb``).
      - ``doc/bench_times.rst``: dnl 16.8 CPU s at tt (``make
        bench-times`` on the folders of the CI run of a4d63ae); the
-       clean-clone CI run of 6f3ec42 took 1,252 s, within the aim (1,874 s
-       on ab02aaa, 74 s over)
+       clean-clone CI runs of 6f3ec42 and 0517475 took 1,252 and 1,269 s,
+       within the aim (1,874 s on ab02aaa, 74 s over)
 
 Reading of the plan's changes
 -----------------------------

@@ -19,7 +19,7 @@ IOUT -> load: diode-connected hv PMOS 10u/2u plus 200 fF, to VDD
 
 ## Results
 
-Every row of both configurations at each corner, from the last clean-clone CI run: `.ci/run` on commit 6f3ec42, 2026-12-25, with an empty HOME on eight cores, which ended `SIGNOFF PASS` for `npn_array` and `SIGNOFF OPEN` for `zarva_ladder` (only the rows in `signoff/pending` open), exit 0, after 1,252 s. The netlist column is signoff's label: `layout` is the extracted npn array alone; `schematic` is the macro's hand-written cells with the extracted npn array in place (the project's own copy of its extraction, capacitance only), since every bench of the macro simulates the drawn array. Mismatch rows give the worst of 80 fixed-seed samples (40 at -40 C and 40 at 85 C, typical process, 2.7 V); the dump loop gives the worst of codes 0, 128 and 255; crossing rows give their one place. Empty cells are corners that a row does not run; `no figure` rows are in `signoff/pending`. The table is written by `doc/results_table.py` from the run's `values.csv` files.
+Every row of both configurations at each corner, from the last clean-clone CI run: `.ci/run` on commit 0517475, 2026-12-25, with an empty HOME on eight cores, which ended `SIGNOFF PASS` for `npn_array` and `SIGNOFF OPEN` for `zarva_ladder` (only the rows in `signoff/pending` open), exit 0, after 1,269 s. The netlist column is signoff's label: `layout` is the extracted npn array alone; `schematic` is the macro's hand-written cells with the extracted npn array in place (the project's own copy of its extraction, capacitance only), since every bench of the macro simulates the drawn array. Mismatch rows give the worst of 80 fixed-seed samples (40 at -40 C and 40 at 85 C, typical process, 2.7 V); the dump loop gives the worst of codes 0, 128 and 255; crossing rows give their one place. Empty cells are corners that a row does not run; `no figure` rows are in `signoff/pending`. The table is written by `doc/results_table.py` from the run's `values.csv` files.
 
 | Row | Limit | tt | slow | fast | other places, worst (count) | netlist |
 |---|---|---|---|---|---|---|
@@ -73,7 +73,7 @@ The plan's wake-up budget of 1.6 us is met at the three corners and the two kept
 | CLK, RST_N, PD, CODE[7:0] | input | VDDL | 8 MHz clock, reset, power-down, code sampled on the rising edge |
 | READY | output | VDDL | code loaded after wake-up |
 
-An internal monitor reports VDD valid above 2.43 to 2.59 V with VREF settled (the `vdd_monitor` bench on the schematic: 2.49 to 2.52 V at the three corners in the CI run of 6f3ec42, 2.43 to 2.59 V at the seven crossings in `make crossings` at ca1f777), and the sequencer holds EN low until VDD has been valid for 64 clock periods (8 us), so PD need not be held during a supply ramp. The count restarts when RST_N is asserted: the first PD release after reset wakes in at most 2 us only when it comes at least 8.5 us after RST_N rises. The monitor compares VDD with VREF, so while VREF itself is still ramping it may report VDD valid early, and READY is then held by the 8 us count alone. A VDD dip is seen only below about 0.3 V.
+An internal monitor reports VDD valid above 2.43 to 2.59 V with VREF settled (the `vdd_monitor` bench on the schematic: 2.49 to 2.52 V at the three corners in the CI run of 0517475, 2.43 to 2.59 V at the seven crossings in `make crossings` at ca1f777), and the sequencer holds EN low until VDD has been valid for 64 clock periods (8 us), so PD need not be held during a supply ramp. The count restarts when RST_N is asserted: the first PD release after reset wakes in at most 2 us only when it comes at least 8.5 us after RST_N rises. The monitor compares VDD with VREF, so while VREF itself is still ramping it may report VDD valid early, and READY is then held by the 8 us count alone. A VDD dip is seen only below about 0.3 V.
 
 ## Use
 
