@@ -36,7 +36,6 @@ def farads(word):
 def capacitances(text, ground="VSS"):
     """Ports in order but ground, and for each: total, to ground, and couplings by net, in farads."""
     ports = None
-    total = defaultdict(float)
     to_net = defaultdict(lambda: defaultdict(float))
     found = 0
     for line in logical_lines(text):
@@ -49,8 +48,6 @@ def capacitances(text, ground="VSS"):
             if len(words) < 4:
                 raise ValueError(f"capacitor line has no value: {line!r}")
             first, second, value = words[1], words[2], farads(words[3])
-            total[first] += value
-            total[second] += value
             to_net[first][second] += value
             to_net[second][first] += value
             found += 1
@@ -64,7 +61,7 @@ def capacitances(text, ground="VSS"):
             continue
         couplings = {net: value for net, value in to_net[port].items() if net != ground}
         largest = max(couplings.items(), key=lambda item: item[1]) if couplings else (None, 0.0)
-        table.append((port, total[port], to_net[port][ground], largest))
+        table.append((port, sum(to_net[port].values()), to_net[port][ground], largest))
     return table
 
 
