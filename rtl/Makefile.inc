@@ -1,8 +1,9 @@
 RTL_BUILD := build/rtl
 RTL_SOURCES := rtl/zarva_ladder_ctrl.sv
 RTL_IVERILOG_FLAGS := -g2012 -Wall -Wno-timescale
+RTL_LOG := $(RTL_BUILD)/tb_zarva_ladder_ctrl.log
 
-.PHONY: rtl rtl-test
+.PHONY: rtl rtl-test rtl-check
 
 rtl: $(RTL_BUILD)/zarva_ladder_ctrl_cosim.vvp
 
@@ -14,5 +15,15 @@ $(RTL_BUILD)/tb_zarva_ladder_ctrl.vvp: rtl/tb_zarva_ladder_ctrl.sv $(RTL_SOURCES
 	mkdir -p $(RTL_BUILD)
 	iverilog $(RTL_IVERILOG_FLAGS) -s tb_zarva_ladder_ctrl -o $@ $^
 
+# The testbench ends in $fatal on a failure. rtl-test, the logic bench, exits 0 once
+# the run has printed its counts, so that sign-off judges them as figures, and
+# rtl-check fails the project's tests on any failure.
 rtl-test: $(RTL_BUILD)/tb_zarva_ladder_ctrl.vvp
-	vvp -n $<
+	vvp -n $< > $(RTL_LOG) || true
+	cat $(RTL_LOG)
+	grep -q '^failures = ' $(RTL_LOG)
+
+rtl-check: rtl-test
+	grep -qx 'failures = 0' $(RTL_LOG)
+
+test: rtl-check
