@@ -1,14 +1,15 @@
-zarva-ladder active: analog-rail current at full scale, one operating point
+zarva-ladder active: the macro's current from both rails at full scale in RUN, one operating point
 .include include/supplies.spi
 .include include/macro.spi
 
 * CODE 255
-* EN high, PRE low and every steering control high, as the sequencer holds them
-* in run at full scale.
+* EN high, PRE and BOOST low and every steering control high, as the sequencer
+* holds them in RUN at full scale.
 VHIGH high_source 0 {vddl}
 VLOW low_source 0 0
 REN high_source en_q 1k
 RPRE low_source pre_q 1k
+RBOOST low_source boost_q 1k
 RS0 high_source s0_q 1k
 RS1 high_source s1_q 1k
 RS2 high_source s2_q 1k
@@ -26,6 +27,7 @@ RB4 high_source b4_q 1k
 op
 let ivdd_ua = -i(VDD) * 1e6
 let ivddl_ua = -i(VDDL) * 1e6
+let supply_ua = ivdd_ua + ivddl_ua
 let iout_ua = i(VLOAD) * 1e6
-print ivdd_ua ivddl_ua iout_ua
+print ivdd_ua ivddl_ua supply_ua iout_ua
 .endc

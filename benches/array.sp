@@ -22,8 +22,8 @@ VPREB preb_source 0 {vdd}
 RPREB preb_source preb 1k
 
 * REFERENCE, MIRROR AND ARRAY, WIRED AS IN THE CORE
-XBIAS vdd 0 ib_opamp ib_replica ib_vcas en start_bias
-XOPA vdd 0 vref s gate ib_opamp en enb vi_opamp
+XBIAS vdd 0 ib_opamp ib_replica ib_vcas pbias en preb preb start_bias
+XOPA vdd 0 vref s gate ib_opamp en enb vdd vi_opamp
 XVI vdd 0 vssr gate s nodea ib_opamp ib_buf ib_helper ib_vcas en enb vi_stage
 XVCAS vdd 0 ib_vcas vcas en enb vcas_bias
 XMIR vdd 0 vddl nodea base comp ib_helper en enb npn_mirror

@@ -1,25 +1,20 @@
 zarva-ladder dump_loop: dump buffer loop gain at codes 0, 128 and 255, Tian probe
 .include include/open_top.spi
 
-* SOLVER AID
-* This bench has no transient to start from: its operating point of the whole
-* core converged by gmin stepping or not by chance of the pivot order (it
-* failed at slow with KLU, and at fs, -40 C with the sparse solver; with the
-* VCAS replica at 17.6 uA it failed at slow with a 1 Tohm shunt too). A
-* 100 Gohm shunt from every node to ground lets it converge at every corner
-* and crossing. At codes 128 and 255 it moves no figure. At code 0 IOUT
-* carries no current and its level is set by picoamperes, so the shunt's few
-* tens of picoamperes pull it out of deep triode: the buffer's loop then has
-* a crossing with 109 to 133 degrees of margin where without the shunt it
-* had none at some corners (design notes, "Dump loop at code 0, fast"). This
-* bench only.
-.option rshunt=1e11
+* NO SHUNT
+* The operating point converges at every corner with the monitor's nodeset alone,
+* so code 0 is shown as the circuit is: at fast, with IOUT near VDD and no current
+* in the load, the buffer's output stage sits in deep triode, the loop gain stays
+* below unity and the bench says that there is no crossing there.
 
 * CORE, LOOP CUT AT THE DUMP BUFFER OUTPUT
-XDUT vdd 0 vddl vssr vref iout en_l 0 s0 s1 s2 s3 s4 s5 s6 b0 b1 b2 b3 b4 vdd_ok
+XDUT vdd 0 vddl vssr vref iout en_l 0 0 s0 s1 s2 s3 s4 s5 s6 b0 b1 b2 b3 b4 vdd_ok bias_ok
 + nodea nodea nodea base base gate gate dump_out dump
 + d_s0 d_s1 d_s2 d_s3 d_s4 d_s5 d_s6 d_b0 d_b1 d_b2 d_b3 d_b4
-+ d_s0 d_s1 d_s2 d_s3 d_s4 d_s5 d_s6 d_b0 d_b1 d_b2 d_b3 d_b4 zarva_ladder_core_open
++ d_s0 d_s1 d_s2 d_s3 d_s4 d_s5 d_s6 d_b0 d_b1 d_b2 d_b3 d_b4
++ iout iout iout iout iout iout iout iout iout iout iout iout
++ dump dump dump dump dump dump dump dump dump dump dump dump zarva_ladder_core_open
+.include include/monitor_nodeset.spi
 VEN en_source 0 {vddl}
 REN en_source en_l 1k
 VPROBE dump dump_out DC 0 AC 1

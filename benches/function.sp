@@ -3,12 +3,14 @@ zarva-ladder function: ascending code pattern through the sequencer
 .include include/macro.spi
 .include include/ctrl_cosim.spi
 .include include/clock.spi
+.param clock_start = 7.51u
+.include include/reset_released.spi
 .include include/code_sources.spi
 
 * PATTERN 0, 1, 31, 32, 127, 128, 200, 255, CHANGED BETWEEN CLOCK EDGES
-* The codes load once VDD has been valid for the sequencer's count, about
-* 9.6 us in. Code 1 after code 0 is held 2 us, because the load runs in weak
-* inversion there; every other code is held 0.5 us.
+* Code 0 loads about 9.26 us in, once PD has been released with the supply filter
+* done. Code 1 after code 0 is held 2 us, because the load runs in weak inversion
+* there; every other code is held 0.5 us.
 VC0 code0_source 0 PWL(0 0 10.25u 0 10.251u {vddl} 12.75u {vddl} 12.751u 0 13.25u 0 13.251u {vddl} 13.75u {vddl} 13.751u 0 14.75u 0 14.751u {vddl})
 VC1 code1_source 0 PWL(0 0 12.25u 0 12.251u {vddl} 12.75u {vddl} 12.751u 0 13.25u 0 13.251u {vddl} 13.75u {vddl} 13.751u 0 14.75u 0 14.751u {vddl})
 VC2 code2_source 0 PWL(0 0 12.25u 0 12.251u {vddl} 12.75u {vddl} 12.751u 0 13.25u 0 13.251u {vddl} 13.75u {vddl} 13.751u 0 14.75u 0 14.751u {vddl})
@@ -18,8 +20,8 @@ VC5 code5_source 0 PWL(0 0 12.75u 0 12.751u {vddl} 13.75u {vddl} 13.751u 0 14.75
 VC6 code6_source 0 PWL(0 0 13.25u 0 13.251u {vddl} 13.75u {vddl} 13.751u 0 14.25u 0 14.251u {vddl})
 VC7 code7_source 0 PWL(0 0 13.75u 0 13.751u {vddl})
 
-* POWER-DOWN RELEASED EARLY
-VPD pd_source 0 PWL(0 {vddl} 0.1u {vddl} 0.101u 0)
+* POWER-DOWN RELEASED ONCE THE SUPPLY FILTER IS DONE
+VPD pd_source 0 PWL(0 {vddl} 8.012u {vddl} 8.013u 0)
 RPD pd_source pd 1k
 
 .control

@@ -10,10 +10,13 @@ zarva-ladder mirror_loop: beta-helper loop gain at the base line, Tian probe
 .option sparse
 
 * CORE, ALL SEGMENTS TO DUMP, LOOP CUT AT THE BASE LINE
-XDUT vdd 0 vddl vssr vref iout en_l 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd_ok
+XDUT vdd 0 vddl vssr vref iout en_l 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd_ok bias_ok
 + nodea nodea nodea base_mir base_arr gate gate dump dump
 + d_s0 d_s1 d_s2 d_s3 d_s4 d_s5 d_s6 d_b0 d_b1 d_b2 d_b3 d_b4
-+ d_s0 d_s1 d_s2 d_s3 d_s4 d_s5 d_s6 d_b0 d_b1 d_b2 d_b3 d_b4 zarva_ladder_core_open
++ d_s0 d_s1 d_s2 d_s3 d_s4 d_s5 d_s6 d_b0 d_b1 d_b2 d_b3 d_b4
++ iout iout iout iout iout iout iout iout iout iout iout iout
++ dump dump dump dump dump dump dump dump dump dump dump dump zarva_ladder_core_open
+.include include/monitor_nodeset.spi
 VEN en_source 0 {vddl}
 REN en_source en_l 1k
 VPROBE base_arr base_mir DC 0 AC 1

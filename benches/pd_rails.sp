@@ -17,6 +17,7 @@ VCODE code_d 0 PWL(0 0 1u {vddl * (1 - vdd_on)})
 VLOW low_d 0 0
 REN low_d en_q 1k
 RPRE low_d pre_q 1k
+RBOOST low_d boost_q 1k
 RS0 code_d s0_q 1k
 RS1 code_d s1_q 1k
 RS2 code_d s2_q 1k
@@ -60,9 +61,17 @@ foreach order 1 2
     alterparam rail_order = $order
     alterparam latch_state = $state
     reset
-    tran 10n 4u 0 50n uic
-    meas tran ivdd avg i(VDD) from=3u to=4u
-    meas tran iout_mean avg i(VLOAD) from=3u to=4u
+
+    * With VDD up, the last microsecond follows the supply filter's delay (up to
+    * 7 us after VDD is present at slow), whose RC draws current while it charges.
+    let stop_time = 4e-6
+    if $order = 1
+      let stop_time = 11e-6
+    end
+    let from_time = stop_time - 1e-6
+    tran 10n $&stop_time 0 50n uic
+    meas tran ivdd avg i(VDD) from=$&from_time to=$&stop_time
+    meas tran iout_mean avg i(VLOAD) from=$&from_time to=$&stop_time
     let worst[run] = abs(ivdd)
     let worst_iout[run] = abs(iout_mean)
     let run = run + 1

@@ -8,14 +8,15 @@ VDDL vddl 0 PWL(0 0 100n {vddl})
 VREF vref_source 0 PWL(0 0 10u {vref})
 
 * CONTROLS
-* EN is released at 11 us with PRE for its first two clock periods, as the
-* sequencer drives them, and every segment on the dump side (code 0). The
-* second run releases EN at the start of the ramp instead.
-.param release = 11u
-VEN en_source 0 PWL(0 0 {release} 0 {release + 1n} {vddl})
+* EN is released at 11 us with PRE for its first two clock periods and BOOST for
+* its first five, as the sequencer drives them, and every segment on the dump side
+* (code 0). EN high through a VDD ramp is the supply_ramp bench's case.
+VEN en_source 0 PWL(0 0 11u 0 11.001u {vddl})
 REN en_source en_q 1k
-VPRE pre_source 0 PWL(0 0 {release} 0 {release + 1n} {vddl} {release + 250n} {vddl} {release + 251n} 0)
+VPRE pre_source 0 PWL(0 0 11u 0 11.001u {vddl} 11.25u {vddl} 11.251u 0)
 RPRE pre_source pre_q 1k
+VBOOST boost_source 0 PWL(0 0 11u 0 11.001u {vddl} 11.625u {vddl} 11.626u 0)
+RBOOST boost_source boost_q 1k
 VLOW low_source 0 0
 RS0 low_source s0_q 1k
 RS1 low_source s1_q 1k
@@ -50,16 +51,4 @@ let settle_us = (last_out - en_edge) * 1e6
 let iref_ua = final * 1e6
 meas tran opamp_out_max_v max v(xdut.gate)
 print settle_us iref_ua opamp_out_max_v
-
-* EN HIGH THROUGH THE RAMP
-* Printed only: the end of the ramp to within 1 % of the final current.
-alterparam release = 10n
-reset
-tran 10n 13u 0 50n uic
-let iref = i(VRSS)
-let final = iref[length(iref) - 1]
-let error = abs(iref - final) / abs(final)
-meas tran ramp_last_out when error=0.01 cross=LAST
-let ramp_settle_us = (ramp_last_out - 10u) * 1e6
-print ramp_settle_us
 .endc

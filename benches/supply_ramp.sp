@@ -2,13 +2,21 @@ zarva-ladder supply_ramp: VDD ramped with the logic rail, clock and reset valid 
 .include include/macro.spi
 .include include/ctrl_cosim.spi
 .include include/clock.spi
+.param clock_start = 10n
+.include include/reset_released.spi
 .include include/code_sources.spi
 
 * SUPPLIES
-* VDD and the reference ramp over 10 us; the logic rail is up within 100 ns.
-VDD vdd 0 PWL(0 0 10u {vdd})
+* VDD and the reference ramp together over the ramp time, 10 us unless a run sets
+* it (make ramp-100us); the logic rail is up within 100 ns. The run lasts 9 us past
+* the ramp, the slowest filter delay and a wake-up, or stops once READY is high.
+.param ramp = 10u
+.param stop_time = {ramp + 9u}
+VDD vdd 0 PWL(0 0 {ramp} {vdd})
 VDDL vddl 0 PWL(0 0 100n {vddl})
-VREF vref_source 0 PWL(0 0 10u {vref})
+VREF vref_source 0 PWL(0 0 {ramp} {vref})
+VTIME ramp_time 0 {ramp}
+VSTOP stop 0 {stop_time}
 
 * CODE 200, POWER-DOWN LOW THROUGHOUT
 VC0 code0_source 0 0
@@ -23,15 +31,15 @@ VPD pd_source 0 0
 RPD pd_source pd 1k
 
 .control
-save v(ready_q) i(VLOAD)
-tran 10n 16u 0 50n uic
+save v(ready_q) v(vdd)
+let ramp_end = @VTIME[dc]
+let stop_at = @VSTOP[dc]
+
+* The run stops once READY is high.
+stop when v(ready_q) > 0.9
+tran 10n $&stop_at 0 50n uic
 meas tran ready_rise when v(ready_q)=0.5 rise=1
-let ready_after_ramp_us = (ready_rise - 10u) * 1e6
-let iout = i(VLOAD)
-let final = iout[length(iout) - 1]
-let error = abs(iout - final)
-meas tran last_out when error=100n cross=LAST
-let iout_settle_us = (last_out - 10u) * 1e6
-let iout_final_ua = final * 1e6
-print ready_after_ramp_us iout_settle_us iout_final_ua
+meas tran vdd_at_ready_v find v(vdd) at=ready_rise
+let ready_after_ramp_us = (ready_rise - ramp_end) * 1e6
+print ready_after_ramp_us vdd_at_ready_v
 .endc

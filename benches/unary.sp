@@ -2,10 +2,13 @@ zarva-ladder unary: unary segment currents against the reference current
 .include include/open_top.spi
 
 * CORE, AMMETERS AT NODE A AND ON EVERY UNARY GROUP LINE
-XDUT vdd 0 vddl vssr vref iout en 0 s_on s_on s_on s_on s_on s_on s_on 0 0 0 0 0 vdd_ok
+XDUT vdd 0 vddl vssr vref iout en 0 0 s_on s_on s_on s_on s_on s_on s_on 0 0 0 0 0 vdd_ok bias_ok
 + nodea_vi nodea_mir nodea_cas base base gate gate dump dump
 + d_s0 d_s1 d_s2 d_s3 d_s4 d_s5 d_s6 d_b0 d_b1 d_b2 d_b3 d_b4
-+ sw_s0 sw_s1 sw_s2 sw_s3 sw_s4 sw_s5 sw_s6 d_b0 d_b1 d_b2 d_b3 d_b4 zarva_ladder_core_open
++ sw_s0 sw_s1 sw_s2 sw_s3 sw_s4 sw_s5 sw_s6 d_b0 d_b1 d_b2 d_b3 d_b4
++ iout iout iout iout iout iout iout iout iout iout iout iout
++ dump dump dump dump dump dump dump dump dump dump dump dump zarva_ladder_core_open
+.include include/monitor_nodeset.spi
 VAVI nodea_vi nodea 0
 VAMIR nodea nodea_mir 0
 VACAS nodea nodea_cas 0

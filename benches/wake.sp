@@ -3,6 +3,8 @@ zarva-ladder wake: power-down release at code 200 with the sequencer acting
 .include include/macro.spi
 .include include/ctrl_cosim.spi
 .include include/clock.spi
+.param clock_start = 8.76u
+.include include/reset_released.spi
 .include include/code_sources.spi
 
 * CODE 200
@@ -21,7 +23,7 @@ VPD pd_source 0 PWL(0 {vddl} 9.012u {vddl} 9.013u 0)
 RPD pd_source pd 1k
 
 .control
-save i(VLOAD) i(VRSS) v(en_q) v(pre_q) v(s0_q) v(xdut.nodea) v(xdut.base) v(xdut.xcore.xbc.rbase)
+save i(VLOAD) i(VRSS) v(en_q) v(pre_q) v(boost_q) v(s0_q) v(xdut.xcore.vcas) v(xdut.nodea) v(xdut.base) v(xdut.xcore.xbc.rbase)
 + v(xdut.xcore.c_ref) v(xdut.xcore.c_s0) v(xdut.xcore.c_b0)
 tran 5n 12u 0 20n uic
 let release = 9.0125u
@@ -29,6 +31,7 @@ let last = length(i(VLOAD)) - 1
 
 * FINAL VALUES
 let iout = i(VLOAD)
+wrdata wake_curve.txt i(VLOAD) i(VRSS)
 let iref = i(VRSS)
 let nodea = v(xdut.nodea)
 let base = v(xdut.base)
@@ -41,7 +44,10 @@ let iout_final_ua = iout_final * 1e6
 let iref_final_ua = iref_final * 1e6
 
 * ERRORS AGAINST FINAL
-let iout_error = abs(iout - iout_final)
+* The output is judged in the corner's own LSB, the reference current over 32.
+let lsb = iref_final / 32
+let lsb_na = lsb * 1e9
+let iout_error_lsb = abs(iout - iout_final) / lsb
 let iref_error = abs(iref / iref_final - 1)
 let nodea_error = abs(nodea - nodea_final_v)
 let base_error = abs(base - base_final_v)
@@ -51,6 +57,7 @@ let base_error = abs(base - base_final_v)
 * and a phase that was not found is left unprinted.
 let en_edge = -1
 let pre_end = -1
+let boost_end = -1
 let load_edge = -1
 let iref_1pct = -1
 let iref_03pct = -1
@@ -60,8 +67,9 @@ let base_01mv = -1
 let out_1lsb = -1
 meas tran en_edge when v(en_q)=0.6 rise=1
 meas tran pre_end when v(pre_q)=0.6 fall=1
+meas tran boost_end when v(boost_q)=0.6 fall=1
 meas tran load_edge when v(s0_q)=0.6 rise=1
-meas tran out_1lsb when iout_error=100n cross=LAST
+meas tran out_1lsb when iout_error_lsb=1 cross=LAST
 
 * BIAS MILESTONES
 * Taken before the code load, which kicks node A and BASE. A milestone that the load
@@ -141,11 +149,27 @@ if load_edge > 0
   print nodea_load_mv base_load_mv cancel_gate_load_mv
 end
 
+* VCAS AT THE END OF BOOST AND AT THE CODE LOAD
+let vcas = v(xdut.xcore.vcas)
+let vcas_final = vcas[last]
+if boost_end > 0
+  meas tran vcas_at_boost find v(xdut.xcore.vcas) at=boost_end
+  let boost_end_us = (boost_end - release) * 1e6
+  let vcas_boost_end_mv = (vcas_at_boost - vcas_final) * 1000
+  print boost_end_us vcas_boost_end_mv
+end
+if load_edge > 0
+  meas tran vcas_at_load find v(xdut.xcore.vcas) at=load_edge
+  let vcas_load_mv = (vcas_at_load - vcas_final) * 1000
+  print vcas_load_mv
+end
+
 * FINAL OPERATING POINT
 let c_ref_max = vecmax(v(xdut.xcore.c_ref))
 let c_s0_max = vecmax(v(xdut.xcore.c_s0))
 let c_b0_max = vecmax(v(xdut.xcore.c_b0))
 let c_pair = (c_ref_max + c_s0_max + abs(c_ref_max - c_s0_max)) / 2
 let collector_max_v = (c_pair + c_b0_max + abs(c_pair - c_b0_max)) / 2
-print iout_final_ua iref_final_ua nodea_final_v base_final_v collector_max_v
+let vcas_final_v = vcas_final
+print iout_final_ua iref_final_ua lsb_na nodea_final_v base_final_v vcas_final_v collector_max_v
 .endc

@@ -1,14 +1,16 @@
 .subckt base_cancel VDD VSS NODEA IBIAS ENB
 
 * REPLICA HELPER
-* Collector on VDD with the base one diode drop below it keeps VCB at the diode's
-* VSG (0.3 to 0.65 V) and VCE under 1.6 V, so avalanche adds little base current.
+* A quarter of the helper's emitter current on the same single emitter, whose base
+* current the mirror multiplies by four. Collector on VDD with the base one diode
+* drop below it keeps VCB at the diode's VSG (0.3 to 0.65 V) and VCE under 1.6 V,
+* so avalanche adds little base current.
 XQR VDD rbase remit VSS npn13G2 Nx=1 selft=0
-XMS remit IBIAS VSS VSS sg13_hv_nmos w=16u l=2u ; same size and gate as the helper sink
+XMS remit IBIAS VSS VSS sg13_hv_nmos w=4u l=2u ; a quarter of the helper sink, 4.8 uA at tt
 
 * BASE-CURRENT MIRROR
-XMD rbase rbase src VDD sg13_hv_pmos w=20u l=1u ; weak inversion, small VSG; 1 um keeps the copy within 5 % over VSD
-XMO NODEA rbase src VDD sg13_hv_pmos w=20u l=1u ; 1:1 into node A
+XMD rbase rbase src VDD sg13_hv_pmos w=5u l=1u ; weak inversion, small VSG; 1 um keeps the copy within 5 % over VSD
+XMO NODEA rbase src VDD sg13_hv_pmos w=20u l=1u ng=4 ; 1:4 into node A, four fingers of the diode
 
 * POWER-DOWN
 * The gate rests at VSS, not VDD. At wake it then settles from the fast side, with

@@ -6,8 +6,8 @@
 XQH VDDL NODEA BASE VSS npn13G2 Nx=1 selft=0
 
 * HELPER BIAS SINK
-XMB IBIAS IBIAS VSS VSS sg13_hv_nmos w=4u l=2u ; takes the 6.4 uA copy
-XMS BASE IBIAS VSS VSS sg13_hv_nmos w=16u l=2u ; 25.6 uA, keeps the base-line pole clear of the loop's crossover
+XMB IBIAS IBIAS VSS VSS sg13_hv_nmos w=4u l=2u ; takes the 4.8 uA copy
+XMS BASE IBIAS VSS VSS sg13_hv_nmos w=16u l=2u ; 19.2 uA, keeps the base-line pole clear of the loop's crossover
 
 * LEAD COMPENSATION AT NODE A
 XCA NODEA COMP cap_cmim w=56u l=56u ; about 4.7 pF, sets the loop's integrator

@@ -1,12 +1,13 @@
 .subckt vcas_bias VDD VSS IBIAS VCAS EN ENB
 
 * REPLICA
-* IBIAS carries four reference units and two start-bias copies, 17.6 uA at tt. The start
-* bias brings VCAS up during the precharge, and its 2:1 spread moves the collectors
-* only between 0.37 and 0.42 V. The replica's resistance, about 28 kohm with XRF, and
-* the bypass capacitor below set how fast VCAS comes back after the code load's kick.
-XM1 IBIAS IBIAS SRC VSS sg13_hv_nmos w=176u l=0.5u ng=22 ; reference group cascode's current density, 1 um per 100 nA
-XR1 SRC VSS VSS rppd w=1u l=88u ; 22.8 kohm, 0.4 V at tt that tracks the reference resistor
+* IBIAS carries four reference units, 12.8 uA at tt, in WAKE and in RUN alike, so the
+* collectors do not move when the start bias drops out. The start bias adds two
+* copies during PRE only, to raise VCAS before the reference is up; PRE ends six
+* periods before the code load. The replica's resistance, about 36 kohm with XRF,
+* and the bypass capacitor below set how fast VCAS comes back after the load's kick.
+XM1 IBIAS IBIAS SRC VSS sg13_hv_nmos w=128u l=0.5u ng=16 ; reference group cascode's current density, 1 um per 100 nA
+XR1 SRC VSS VSS rppd w=1u l=121u ; 31.2 kohm, 0.4 V at tt that tracks the reference resistor
 XRF IBIAS VCAS VSS rppd w=1u l=20u ; 5.2 kohm, keeps gate-line kicks off the replica
 
 * GATE-LINE BYPASS

@@ -22,8 +22,8 @@ XMP4 M4 DTOP VDD VDD sg13_hv_pmos w=5u l=1u ; half unit, 1.6 uA for the op-amp
 XMC4 IB_OPAMP DBOT M4 M4 sg13_hv_pmos w=5u l=1u
 XMP5 M5 DTOP VDD VDD sg13_hv_pmos w=10u l=1u
 XMC5 IB_BUF DBOT M5 M5 sg13_hv_pmos w=10u l=1u
-XMP6 M6 DTOP VDD VDD sg13_hv_pmos w=20u l=1u ; two units, 25.6 uA of helper sink for the base-line pole
-XMC6 IB_HELPER DBOT M6 M6 sg13_hv_pmos w=20u l=1u
+XMP6 M6 DTOP VDD VDD sg13_hv_pmos w=15u l=1u ; one and a half units, 19.2 uA of helper sink for the base-line pole
+XMC6 IB_HELPER DBOT M6 M6 sg13_hv_pmos w=15u l=1u
 XMP7 M7 DTOP VDD VDD sg13_hv_pmos w=40u l=1u ; four units for the VCAS replica, whose current sets how fast VCAS recovers
 XMC7 IB_VCAS DBOT M7 M7 sg13_hv_pmos w=40u l=1u
 

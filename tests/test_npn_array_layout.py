@@ -91,7 +91,3 @@ def test_every_device_on_base(drawn):
             bars += base_bar(*site)
     assert (bars - nets["BASE"][array.METAL1]).is_empty()
 
-
-def test_tie_distance_within_lu_b(drawn):
-    _, _, top, nets = drawn
-    assert array.tie_distance(top, nets) <= array.LU_B

@@ -31,8 +31,9 @@ def figures(completed, names):
 
 
 CONTROLS = ["B0", "B1", "B2", "B3", "B4", "S0", "S1", "S2", "S3", "S4", "S5", "S6"]
-DNL_NAMES = DNL_NAMES + ["steering_error_lsb"]
-CHECK_CODE = 127
+DNL_NAMES = DNL_NAMES + ["steering_error_lsb", "output_share_min", "off_output_max_na"]
+READ_CODES = (31, 224)
+LEAK = 1e-15
 
 
 def controls_on(code):
@@ -41,14 +42,23 @@ def controls_on(code):
     return binary + thermometer
 
 
-def write_controls(directory, errors, lsb=LSB, output_shift=0.0, rows=None):
-    """Control file as the dnl bench writes it: rows 0 to 11 the control currents, row 12 the output at code 127."""
+def write_pairs(directory, errors, lsb=LSB, exchanged=(), load_shift=0.0, rows=None):
+    """Pair files as the dnl bench writes them: rows 0 to 11 the pairs' output and dump currents, row 12 the load."""
     weights = [(2 ** index if index < 5 else 32) + errors.get(name, 0.0) for index, name in enumerate(CONTROLS)]
-    output = lsb * (sum(weights[CONTROLS.index(name)] for name in controls_on(CHECK_CODE)) + output_shift)
-    currents = [lsb * weight for weight in weights] + [output]
-    order = rows if rows is not None else range(len(currents))
-    lines = [f"{row} {currents[row]:.10e}" for row in order]
-    (directory / "dnl_controls.txt").write_text("\n".join(lines) + "\n")
+    for code in READ_CODES:
+        on = controls_on(code)
+        outputs, dumps = [], []
+        for name, weight in zip(CONTROLS, weights):
+            steered, other = (lsb * weight, LEAK) if name in on else (LEAK, lsb * weight)
+            if name in exchanged:
+                steered, other = other, steered
+            outputs.append(steered)
+            dumps.append(other)
+        outputs.append(sum(outputs) + load_shift * lsb)
+        dumps.append(0.0)
+        order = rows if rows is not None else range(len(outputs))
+        lines = [f"{row} {outputs[row]:.10e} {row} {dumps[row]:.10e}" for row in order]
+        (directory / f"dnl_pairs_{code}.txt").write_text("\n".join(lines) + "\n")
 
 
 def staircase(step_errors):
@@ -77,48 +87,72 @@ def write_pattern(directory, errors, lsb=LSB):
                                "inl_abs_max_lsb": 0.5, "lsb_na": 100.0}),
 ])
 def test_dnl_post_known(tmp_path, errors, expected):
-    write_controls(tmp_path, errors)
+    write_pairs(tmp_path, errors)
     values = figures(run_post("dnl_post", tmp_path), DNL_NAMES)
     for name, value in expected.items():
         assert values[name] == pytest.approx(value, abs=1e-4), name
     assert values["steering_error_lsb"] == pytest.approx(0.0, abs=1e-4)
+    assert values["off_output_max_na"] == pytest.approx(LEAK * 1e9, abs=1e-4)
 
 
 def test_dnl_post_backward_step(tmp_path):
-    write_controls(tmp_path, {"S3": -1.3, "S6": 1.3})
+    write_pairs(tmp_path, {"S3": -1.3, "S6": 1.3})
     values = figures(run_post("dnl_post", tmp_path), DNL_NAMES)
     assert values["dnl_min_lsb"] == pytest.approx(-1.3, abs=1e-4)
     assert values["step_min_na"] == pytest.approx(-30.0, abs=1e-3)
 
 
 def test_dnl_post_double_lsb(tmp_path):
-    write_controls(tmp_path, {}, lsb=2 * LSB)
+    write_pairs(tmp_path, {}, lsb=2 * LSB)
     values = figures(run_post("dnl_post", tmp_path), DNL_NAMES)
     assert values["lsb_na"] == pytest.approx(200.0, abs=1e-3)
     assert values["step_min_na"] == pytest.approx(200.0, abs=1e-3)
     assert values["dnl_abs_max_lsb"] == pytest.approx(0.0, abs=1e-4)
 
 
+def test_dnl_post_exchanged_pair(tmp_path):
+    # B4 steers to the dump line when on and to IOUT when off, so code 15 carries 31 LSB and
+    # code 16 none, against an endpoint LSB of 223/255.
+    write_pairs(tmp_path, {}, exchanged=("B4",))
+    values = figures(run_post("dnl_post", tmp_path), DNL_NAMES)
+    assert values["dnl_min_lsb"] == pytest.approx(-31.0 * 255 / 223 - 1, rel=1e-4)
+    assert values["output_share_min"] == pytest.approx(0.0, abs=1e-4)
+
+
+def test_dnl_post_leaking_switch(tmp_path):
+    # S4 sends 0.4 LSB to IOUT when off: every code below 160 is 0.4 LSB high, so the carry
+    # from 159 to 160 steps 0.4 LSB short.
+    write_pairs(tmp_path, {})
+    for code in READ_CODES:
+        path = tmp_path / f"dnl_pairs_{code}.txt"
+        lines = path.read_text().splitlines()
+        if code == 31:
+            fields = lines[9].split()
+            fields[1] = f"{0.4 * LSB:.10e}"
+            lines[9] = " ".join(fields)
+        path.write_text("\n".join(lines) + "\n")
+    values = figures(run_post("dnl_post", tmp_path), DNL_NAMES)
+    assert values["off_output_max_na"] == pytest.approx(40.0, abs=1e-3)
+    assert values["dnl_min_lsb"] < -0.35
+
+
 @pytest.mark.parametrize("shift", [0.3, -0.3])
 def test_dnl_post_steering_check(tmp_path, shift):
-    write_controls(tmp_path, {}, output_shift=shift)
+    write_pairs(tmp_path, {}, load_shift=shift)
     values = figures(run_post("dnl_post", tmp_path), DNL_NAMES)
     assert values["steering_error_lsb"] == pytest.approx(0.3, abs=1e-4)
     assert values["dnl_abs_max_lsb"] == pytest.approx(0.0, abs=1e-4)
 
 
 def test_dnl_post_rows_in_any_order(tmp_path):
-    write_controls(tmp_path, {"S2": 0.6, "S5": -0.6}, rows=list(reversed(range(13))))
+    write_pairs(tmp_path, {"S2": 0.6, "S5": -0.6}, rows=list(reversed(range(13))))
     values = figures(run_post("dnl_post", tmp_path), DNL_NAMES)
     assert values["dnl_min_lsb"] == pytest.approx(-0.6, abs=1e-4)
 
 
-@pytest.mark.parametrize("rows", [list(range(12)), list(range(13)) + [5], list(range(12)) + [13], list(range(1, 14))])
+@pytest.mark.parametrize("rows", [list(range(12)), list(range(13)) + [5], list(range(1, 13))])
 def test_dnl_post_rows_wrong(tmp_path, rows):
-    write_controls(tmp_path, {}, rows=[row for row in rows if row < 13])
-    if 13 in rows:
-        with (tmp_path / "dnl_controls.txt").open("a") as handle:
-            handle.write("13 1.0e-06\n")
+    write_pairs(tmp_path, {}, rows=rows)
     completed = run_post("dnl_post", tmp_path)
     assert completed.returncode != 0
     assert "dnl_post:" in completed.stderr
@@ -126,8 +160,8 @@ def test_dnl_post_rows_wrong(tmp_path, rows):
 
 
 def test_dnl_post_garbled(tmp_path):
-    write_controls(tmp_path, {})
-    path = tmp_path / "dnl_controls.txt"
+    write_pairs(tmp_path, {})
+    path = tmp_path / "dnl_pairs_224.txt"
     lines = path.read_text().splitlines()
     lines[10] = lines[10].replace("e-", "e_", 1)
     path.write_text("\n".join(lines) + "\n")
@@ -136,7 +170,21 @@ def test_dnl_post_garbled(tmp_path):
     assert "line 11" in completed.stderr
 
 
-def test_dnl_post_missing_file(tmp_path):
+def test_dnl_post_short_line(tmp_path):
+    write_pairs(tmp_path, {})
+    path = tmp_path / "dnl_pairs_31.txt"
+    lines = path.read_text().splitlines()
+    lines[3] = " ".join(lines[3].split()[:2])
+    path.write_text("\n".join(lines) + "\n")
+    completed = run_post("dnl_post", tmp_path)
+    assert completed.returncode != 0
+    assert "line 4" in completed.stderr
+
+
+@pytest.mark.parametrize("code", READ_CODES)
+def test_dnl_post_missing_file(tmp_path, code):
+    write_pairs(tmp_path, {})
+    (tmp_path / f"dnl_pairs_{code}.txt").unlink()
     completed = run_post("dnl_post", tmp_path)
     assert completed.returncode != 0
     assert "no such file" in completed.stderr

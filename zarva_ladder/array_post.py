@@ -21,7 +21,7 @@ def figures(path):
 
 
 def main():
-    print_figures("array_post", CONTROLS_FILE, figures)
+    print_figures("array_post", lambda directory: figures(directory / CONTROLS_FILE))
 
 
 if __name__ == "__main__":

@@ -24,7 +24,7 @@ def figures(path):
 
 
 def main():
-    print_figures("function_post", CODES_FILE, figures)
+    print_figures("function_post", lambda directory: figures(directory / CODES_FILE))
 
 
 if __name__ == "__main__":

@@ -31,31 +31,36 @@ class Linearity:
 
 # READING
 
-def read_columns(path):
-    """First column pair of a whitespace table, as written by ngspice wrdata."""
+def read_table(path):
+    """Every column pair of a whitespace table, as written by ngspice wrdata, one row a line."""
     path = Path(path)
     if not path.is_file():
         raise InputError(f"{path}: no such file")
 
-    first, second = [], []
+    rows = []
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         fields = line.split()
         if not fields:
             continue
-        if len(fields) < 2 or len(fields) % 2:
+        if len(fields) < 2 or len(fields) % 2 or (rows and len(fields) != len(rows[0])):
             raise InputError(f"{path}, line {number}: expected column pairs, got '{line.strip()}'")
         try:
-            values = [float(field) for field in fields[:2]]
+            values = [float(field) for field in fields]
         except ValueError:
             raise InputError(f"{path}, line {number}: not a number in '{line.strip()}'") from None
         if not np.all(np.isfinite(values)):
             raise InputError(f"{path}, line {number}: value not finite in '{line.strip()}'")
-        first.append(values[0])
-        second.append(values[1])
+        rows.append(values)
 
-    if not first:
+    if not rows:
         raise InputError(f"{path}: no data")
-    return np.array(first), np.array(second)
+    return np.array(rows)
+
+
+def read_columns(path):
+    """First column pair of a whitespace table, as written by ngspice wrdata."""
+    table = read_table(path)
+    return table[:, 0], table[:, 1]
 
 
 def integer_codes(values):
@@ -178,14 +183,14 @@ def read_controls(path, extra=0):
 
 # POST SCRIPTS
 
-def print_figures(program, file_name, figures):
-    """Read file_name in $SIGNOFF_DIR, print the figures as 'name = value', and exit non-zero on bad input."""
+def print_figures(program, figures):
+    """Figures from the run folder $SIGNOFF_DIR, printed as 'name = value'; exit non-zero on bad input."""
     directory = os.environ.get("SIGNOFF_DIR")
     if not directory:
         sys.exit(f"{program}: SIGNOFF_DIR is not set")
 
     try:
-        values = figures(Path(directory) / file_name)
+        values = figures(Path(directory))
     except InputError as error:
         sys.exit(f"{program}: {error}")
 

@@ -2,6 +2,7 @@
 * The bench decodes v(code) here in place of the sequencer, which runs only in transients.
 BEN en_d 0 V = {vddl}
 BPRE pre_d 0 V = 0
+BBOOST boost_d 0 V = 0
 BS0 s0_d 0 V = {vddl} * u(v(code) - 31.5)
 BS1 s1_d 0 V = {vddl} * u(v(code) - 63.5)
 BS2 s2_d 0 V = {vddl} * u(v(code) - 95.5)
@@ -18,6 +19,7 @@ BB4 b4_d 0 V = {vddl} * (floor((v(code) + 0.25) / 16) - 2 * floor((v(code) + 0.2
 * SOURCE IMPEDANCE
 REN en_d en_q 1k
 RPRE pre_d pre_q 1k
+RBOOST boost_d boost_q 1k
 RS0 s0_d s0_q 1k
 RS1 s1_d s1_q 1k
 RS2 s2_d s2_q 1k

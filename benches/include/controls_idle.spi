@@ -1,8 +1,9 @@
 * CONTROLS AS THE SEQUENCER HOLDS THEM IN POWER-DOWN
-* EN, PRE and every steering control low, through the bench's source impedance.
+* EN, PRE, BOOST and every steering control low, through the bench's source impedance.
 VIDLE idle_source 0 0
 REN idle_source en_q 1k
 RPRE idle_source pre_q 1k
+RBOOST idle_source boost_q 1k
 RS0 idle_source s0_q 1k
 RS1 idle_source s1_q 1k
 RS2 idle_source s2_q 1k

@@ -8,24 +8,25 @@
 
 * INPUT BRIDGES
 * The ivlng shim maps the first element of a vector list to the most significant bit.
-actrl_in [vdd_ok code7 code6 code5 code4 code3 code2 code1 code0 pd rst_n clk]
-+ [ctrl_vdd_ok ctrl_code7 ctrl_code6 ctrl_code5 ctrl_code4 ctrl_code3 ctrl_code2 ctrl_code1 ctrl_code0
+actrl_in [bias_ok vdd_ok code7 code6 code5 code4 code3 code2 code1 code0 pd rst_n clk]
++ [ctrl_bias_ok ctrl_vdd_ok ctrl_code7 ctrl_code6 ctrl_code5 ctrl_code4 ctrl_code3 ctrl_code2 ctrl_code1 ctrl_code0
 + ctrl_pd ctrl_rst_n ctrl_clk] ctrl_adc
 
 * SEQUENCER
-actrl [ctrl_vdd_ok ctrl_code7 ctrl_code6 ctrl_code5 ctrl_code4 ctrl_code3 ctrl_code2 ctrl_code1 ctrl_code0
+actrl [ctrl_bias_ok ctrl_vdd_ok ctrl_code7 ctrl_code6 ctrl_code5 ctrl_code4 ctrl_code3 ctrl_code2 ctrl_code1 ctrl_code0
 + ctrl_pd ctrl_rst_n ctrl_clk]
-+ [ctrl_ready ctrl_b4 ctrl_b3 ctrl_b2 ctrl_b1 ctrl_b0
++ [ctrl_boost ctrl_ready ctrl_b4 ctrl_b3 ctrl_b2 ctrl_b1 ctrl_b0
 + ctrl_s6 ctrl_s5 ctrl_s4 ctrl_s3 ctrl_s2 ctrl_s1 ctrl_s0 ctrl_pre ctrl_en] ctrl_vvp
 
 * OUTPUT BRIDGES
-actrl_out [ctrl_en ctrl_pre ctrl_s0 ctrl_s1 ctrl_s2 ctrl_s3 ctrl_s4 ctrl_s5 ctrl_s6
+actrl_out [ctrl_en ctrl_pre ctrl_boost ctrl_s0 ctrl_s1 ctrl_s2 ctrl_s3 ctrl_s4 ctrl_s5 ctrl_s6
 + ctrl_b0 ctrl_b1 ctrl_b2 ctrl_b3 ctrl_b4 ctrl_ready]
-+ [en_l pre_l s0 s1 s2 s3 s4 s5 s6 b0 b1 b2 b3 b4 ready] ctrl_dac
++ [en_l pre_l boost_l s0 s1 s2 s3 s4 s5 s6 b0 b1 b2 b3 b4 ready] ctrl_dac
 
 * SOURCE IMPEDANCE
 ren_q en_l en_q 1k
 rpre_q pre_l pre_q 1k
+rboost_q boost_l boost_q 1k
 rs0_q s0 s0_q 1k
 rs1_q s1 s1_q 1k
 rs2_q s2 s2_q 1k

@@ -3,8 +3,8 @@ RREF vref_source vref 1k
 VRSS vssr 0 0
 
 * MACRO
-XDUT vdd 0 vddl vssr vref iout en_q pre_q s0_q s1_q s2_q s3_q s4_q s5_q s6_q b0_q b1_q b2_q b3_q b4_q vdd_ok
-+ zarva_ladder_core
+XDUT vdd 0 vddl vssr vref iout en_q pre_q boost_q s0_q s1_q s2_q s3_q s4_q s5_q s6_q b0_q b1_q b2_q b3_q b4_q
++ vdd_ok bias_ok zarva_ladder_core
 .include ../../cells/zarva_ladder_core.spice
 .include ../../cells/steer.spice
 
