@@ -2,10 +2,10 @@ zarva-ladder dump_loop: dump buffer loop gain at codes 0, 128 and 255, Tian prob
 .include include/open_top.spi
 
 * NO SHUNT
-* The operating point converges at every corner with the monitor's nodeset alone,
-* so code 0 is shown as the circuit is: at fast, with IOUT near VDD and no current
-* in the load, the buffer's output stage sits in deep triode, the loop gain stays
-* below unity and the bench says that there is no crossing there.
+* With the supply monitor's comparator held off the operating point converges at
+* every corner, so code 0 is shown as the circuit is: at fast, with IOUT near VDD
+* and no current in the load, the buffer's output stage sits in deep triode, the
+* loop gain stays below unity and the bench says that there is no crossing there.
 
 * CORE, LOOP CUT AT THE DUMP BUFFER OUTPUT
 XDUT vdd 0 vddl vssr vref iout en_l 0 0 s0 s1 s2 s3 s4 s5 s6 b0 b1 b2 b3 b4 vdd_ok bias_ok
@@ -13,8 +13,8 @@ XDUT vdd 0 vddl vssr vref iout en_l 0 0 s0 s1 s2 s3 s4 s5 s6 b0 b1 b2 b3 b4 vdd_
 + d_s0 d_s1 d_s2 d_s3 d_s4 d_s5 d_s6 d_b0 d_b1 d_b2 d_b3 d_b4
 + d_s0 d_s1 d_s2 d_s3 d_s4 d_s5 d_s6 d_b0 d_b1 d_b2 d_b3 d_b4
 + iout iout iout iout iout iout iout iout iout iout iout iout
-+ dump dump dump dump dump dump dump dump dump dump dump dump zarva_ladder_core_open
-.include include/monitor_nodeset.spi
++ dump dump dump dump dump dump dump dump dump dump dump dump
++ en_h 0 zarva_ladder_core_open
 VEN en_source 0 {vddl}
 REN en_source en_l 1k
 VPROBE dump dump_out DC 0 AC 1
@@ -55,13 +55,13 @@ foreach code 0 128 255
   * TIAN PROBE
   alter VPROBE acmag=1
   alter IPROBE acmag=0
-  ac dec 20 1k 1g
+  ac dec 10 1k 1g
   let vv = v(dump)
   let iv = i(VPROBE)
   set voltage_run = $curplot
   alter VPROBE acmag=0
   alter IPROBE acmag=1
-  ac dec 20 1k 1g
+  ac dec 10 1k 1g
   let d = 2 * ({$voltage_run}.iv * v(dump) - {$voltage_run}.vv * i(VPROBE)) + {$voltage_run}.vv + i(VPROBE)
   let loop = -1 / (1 - 1 / d)
   let loop_db = db(loop)

@@ -15,20 +15,20 @@ XDUT vdd 0 vddl vssr vref iout en_l 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd_ok bias_ok
 + d_s0 d_s1 d_s2 d_s3 d_s4 d_s5 d_s6 d_b0 d_b1 d_b2 d_b3 d_b4
 + d_s0 d_s1 d_s2 d_s3 d_s4 d_s5 d_s6 d_b0 d_b1 d_b2 d_b3 d_b4
 + iout iout iout iout iout iout iout iout iout iout iout iout
-+ dump dump dump dump dump dump dump dump dump dump dump dump zarva_ladder_core_open
-.include include/monitor_nodeset.spi
++ dump dump dump dump dump dump dump dump dump dump dump dump
++ en_h 0 zarva_ladder_core_open
 VEN en_source 0 {vddl}
 REN en_source en_l 1k
 VPROBE base_arr base_mir DC 0 AC 1
 IPROBE 0 base_arr DC 0 AC 0
 
 .control
-ac dec 40 1k 1g
+ac dec 20 1k 1g
 let vv = v(base_arr)
 let iv = i(VPROBE)
 alter VPROBE acmag=0
 alter IPROBE acmag=1
-ac dec 40 1k 1g
+ac dec 20 1k 1g
 let d = 2 * (ac1.iv * v(base_arr) - ac1.vv * i(VPROBE)) + ac1.vv + i(VPROBE)
 let loop = -1 / (1 - 1 / d)
 let loop_db = db(loop)

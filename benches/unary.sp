@@ -7,8 +7,8 @@ XDUT vdd 0 vddl vssr vref iout en 0 0 s_on s_on s_on s_on s_on s_on s_on 0 0 0 0
 + d_s0 d_s1 d_s2 d_s3 d_s4 d_s5 d_s6 d_b0 d_b1 d_b2 d_b3 d_b4
 + sw_s0 sw_s1 sw_s2 sw_s3 sw_s4 sw_s5 sw_s6 d_b0 d_b1 d_b2 d_b3 d_b4
 + iout iout iout iout iout iout iout iout iout iout iout iout
-+ dump dump dump dump dump dump dump dump dump dump dump dump zarva_ladder_core_open
-.include include/monitor_nodeset.spi
++ dump dump dump dump dump dump dump dump dump dump dump dump
++ en_h 0 zarva_ladder_core_open
 VAVI nodea_vi nodea 0
 VAMIR nodea nodea_mir 0
 VACAS nodea nodea_cas 0

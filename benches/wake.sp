@@ -18,7 +18,7 @@ VC6 code6_source 0 {vddl}
 VC7 code7_source 0 {vddl}
 
 * RELEASE 2 NS AFTER A RISING EDGE, THE SLOWEST PHASE FOR THE SYNCHRONISER
-* VDD has been valid for the sequencer's count by then.
+* The supply filter has been done for about 2 us by then.
 VPD pd_source 0 PWL(0 {vddl} 9.012u {vddl} 9.013u 0)
 RPD pd_source pd 1k
 
