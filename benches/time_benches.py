@@ -32,7 +32,8 @@ def main():
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
     arguments = parser.parse_args()
 
-    spice = arguments.out / "spice"
+    # Absolute, because each run changes into its own folder first.
+    spice = arguments.out.resolve() / "spice"
     folders = sorted(path.parent for path in (arguments.out / "spec").glob(f"*/{arguments.corner}/run.log.cmd"))
     if not folders or not (spice / ".spiceinit").is_file():
         raise SystemExit(f"no run folders at {arguments.corner} or no start-up file under {arguments.out}")

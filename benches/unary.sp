@@ -30,6 +30,13 @@ REN en_source en 1k
 VS s_source 0 {vddl}
 RS s_source s_on 1k
 
+* SOLVER AID
+* A 1 Tohm shunt from every node to ground, which the design does not have. With
+* the helper's collector on VDD (the planted fault of the beta helper) the
+* operating point at tt ended in "timestep too small" without it and converges
+* with it. It adds picoamperes to currents of 100 nA and more.
+.option rshunt=1e12
+
 .control
 set num_threads=1
 op

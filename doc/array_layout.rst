@@ -2,15 +2,19 @@ Drawn npn array
 ===============
 
 .. image:: npn_array_layout.png
-   :width: 400
+   :width: 560
 
-The npn array as ``layout/npn_array.py`` draws it (``make layout``), shown
-by ``layout/npn_array_png.py`` with Activ and Metal1 to Metal4: 3,136 sites
-in a common-centroid matrix, 2,870 npn13G2 in thirteen groups and 266
-dummies in the ring and the spare sites. Each row carries sixteen Metal3
-collector tracks 0.22 um wide (C_REF with empty tracks beside it), joined
-by Metal4 straps at the right edge; the base and VSS lines reach the rows
-from Metal2 straps at the left edge.
+The npn array as ``layout/npn_array.py`` places and draws it (``make
+layout``): 3,136 sites in a common-centroid matrix, 2,870 npn13G2 in thirteen
+groups and 266 dummies in the ring and the spare sites. The map gives each
+group its own colour. It is drawn by ``doc/datasheet.py`` (``make
+datasheet``), which takes the placement and the wiring from the layout
+script's own functions. Below the map, one row is shown at its full width
+with the height stretched. Each device's Metal2 jog reaches its group's
+Metal3 collector track, 0.22 um wide. A row has thirteen such tracks in
+sixteen positions, so that C_REF has empty tracks beside it, and the tracks
+are joined by Metal4 straps at the right edge.
+The base and VSS lines reach the rows from Metal2 straps at the left edge.
 
 Area and extracted capacitances
 -------------------------------

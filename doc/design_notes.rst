@@ -442,3 +442,200 @@ The base line follows node A through the helper and ends the precharge as
 far low (236 mV at slow), so its 1 mV window needs one more decade of the
 loop's settling than node A's 10 mV window. No fix was tried; the share is
 listed in the pending list with node A's.
+
+Supply monitor with a capacitor that vanished below threshold
+-------------------------------------------------------------
+
+A first cut of the VREF-free monitor (a scratch deck, not built into the
+macro) used hv NMOS gates for the filter's and the settling blank's
+capacitors. Below the device threshold such a gate is only depletion
+capacitance, so the filter node rose to the inverter's threshold in 0.13 us
+instead of microseconds. Both capacitors are cmim now, which is linear.
+
+Filter cleared by the comparator that it had just switched off
+--------------------------------------------------------------
+
+The same scratch cut powered the accurate comparator whenever the filter
+was not yet done, so that the filter in power-down waited for the accurate
+trip too. When the filter finished in power-down the comparator turned off,
+its output fell before the settling blank did, and the filter was cleared
+again: a loop that restarted every few microseconds and drew 11 to 25 uA
+of inverter crossover. The built monitor powers the comparator from EN (and
+holds it on while its blank is high) and lets it clear the filter only while
+EN is high, so nothing that it switches off can clear the filter.
+
+Monitor bipolars in saturation under their cascodes
+---------------------------------------------------
+
+With the cascode tap at 0.6 VDD the collectors of the monitor's bipolars sat
+at about 0.64 V against a base near 1.0 V at the trip, so Q2 saturated and
+the comparator's falling trip on a 20 us ramp was 2.08 V against 2.34 V in
+DC. The tap moved to about 0.72 VDD (XR1A 1.48 Mohm, XR1B 1.39 Mohm), which
+keeps VCB near -0.2 V at the trip. The same ramp still showed a lag of about
+1.4 us near the trip (the comparator's imbalance current is small there), so
+the ``vdd_monitor`` bench ramps over 1 ms; on it the rising trip is 2.42 V
+at the three corners.
+
+Supply-present comparator setting the trip with VREF steady
+-----------------------------------------------------------
+
+With VREF steady at 1.2 V the kept nanoampere comparator reported present
+only at about 2.45 to 2.52 V, above the accurate trip, so it held the filter
+clear and set VDD_OK's trip itself (2.50 V on the 1 ms ramp at tt). Its PMOS
+went from 1.5u/4u to 4u/1u and its sink from 0.5u/4u to 0.5u/8u; it now
+reports present from 1.83 to 2.04 V at the three corners, under the accurate
+trip.
+
+Comparator slow to report valid after EN at slow
+------------------------------------------------
+
+At slow the comparator took 0.53 to 1.68 us after EN to report valid, and
+after a short power-down up to 2 us, which made the sequencer start WAKE
+again and cost the reset-in-RUN case 2.33 us at tt. Two causes: the divider
+tap started below its final value (the bipolars' junction capacitance was
+larger than estimated at -40 C), and once Q2 won, C2 pulled its cascode
+into triode, so Q2's collector-to-substrate capacitance loaded C2 and the
+comparator climbed out at about 1.5 V/us. The bottom compensation capacitor
+went from 13u x 13u to 6u x 6u, so the tap starts a little above its value;
+a wide follower on the cascodes' gate clamps C2 about 0.1 V above the
+cascode's knee, with the first inverter's threshold raised above that level;
+the mirror went from 5u/5u to 3u/3u; and the comparator stays powered until
+its blank falls, about 1.2 us after EN, so a reset pulse does not restart
+it. EN to valid is now 80 to 140 ns at fast and tt and 410 to 560 ns at
+slow after any power-down (monitor alone, scratch deck).
+
+READY at 0.14 us on the ramp benches
+------------------------------------
+
+The first monitor-ramp run raised READY 0.14 us in, with VDD at 4 mV.
+RST_N was high from time 0 and PD low, so nothing ever cleared the
+sequencer, whose registers start unknown in Icarus, and the output bridge
+drove its unknown level, half the logic rail, through the READY threshold.
+The ramp benches hold RST_N low for the first 200 ns, as the pin contract
+asks.
+
+A second transient with the co-simulated sequencer
+--------------------------------------------------
+
+Running the 100 us and the 1 ms ramp as two transients of one deck (with
+``alterparam`` and ``reset`` between them) gave READY on the first ramp and
+nothing on the second: the d_cosim instance does not start again with the
+circuit. The two ramps are two decks that share their circuit,
+``benches/include/monitor_ramp.spi``.
+
+Operating point at code 0 failing on the monitor
+------------------------------------------------
+
+The model's whole-core deck lost its operating point at code 0 at tt
+("timestep too small" on the monitor's Q1 in the transient operating point)
+once the bandgap monitor was in the core; codes 31 and 224 converged. The
+open-core DC benches start the monitor's nodes from their valid state with a
+``.nodeset`` (``benches/include/monitor_nodeset.spi``); the deck then
+converged at the three corners, and the dump-loop bench no longer needs its
+100 Gohm shunt.
+
+Active current over the budget with the helper at two units
+-----------------------------------------------------------
+
+With the start bias at its trickle, VCAS from four reference units and the
+quarter replica, the macro drew 116.0 uA from both rails at tt (90.7 from
+VDD, 25.3 from VDDL), over the 115 uA budget. The helper sink at one
+reference unit (12.8 uA) gave 97.0 uA but a mirror-loop margin of 44.5
+degrees at fast (47.0 at tt, 50.5 at slow). At one and a half units (19.2
+uA) the macro draws 106.5 uA and the margins are 53.8, 57.4 and 51.0
+degrees (tt, slow, fast).
+
+Rail-order bench measuring the supply filter
+--------------------------------------------
+
+With VDD ramped and the logic rail at 0, ``pd_rails`` drew 3.0 to 4.9 uA from
+VDD in its window 3 to 4 us (limit 1 uA): the new supply filter's 3 Mohm
+resistor was still charging its 2 pF (and its first inverter crossing) there.
+That case now runs to 11 us and averages the last microsecond, after the
+slowest filter delay; the other rail order keeps its 4 us run.
+
+Transient CPU spent on the idle macro's clock
+---------------------------------------------
+
+In the wake bench the 9 us of power-down took 2,100 of 4,200 time steps,
+one breakpoint pair for every clock edge, each step costing about 45 ms
+with the extracted array. The sequencer's registers are cleared while PD is
+high, so the benches that wait in power-down start the clock 250 ns before
+the release (``clock_start``), and the function bench releases PD at 8 us,
+once the supply filter is done. The wake bench now takes 2,660 steps.
+
+VREF dip not seen at slow
+-------------------------
+
+With bias ready's reference threshold at 25 to 50 % of the reference, a
+0.2 us VREF dip in RUN at slow never lowered READY (``wake_cases``, schematic
+cells with the extracted array): at the run-time bias the op-amp slews the
+pass gate down at about 7 V/us, so the reference had not fallen far enough
+within the dip. The start-bias pull-up went from 1u/1u to 1.5u/1u, a
+threshold of 40 to 65 % over the corners, and READY falls at slow too. The
+stretch that follows costs the wake-up up to 0.25 us at slow, where bias ready
+reached the logic one clock period before the code-load edge; its capacitor
+went from 5u x 5u to 4u x 4u.
+
+Sequencer flow
+--------------
+
+- OpenSTA refuses ``set_timing_derate -early 0.95 -late 1.05`` (STA-0110,
+  one of the two a command): the SDC sets each in its own command.
+- The floorplan moved a core edge from 23.94 to 26.46 um (IFP-0028) because
+  rows start on whole row heights (3.78 um): the core starts at 22.68 um.
+- The flow's final report gives only the worst slack over both corners, so a
+  step after it writes each corner's setup and hold slack for
+  ``flow/figures.py``.
+
+Model block benches
+-------------------
+
+- A gain-100 loop from the collector to the base settled with the base at
+  1.94 V and milliamperes of base current; the unit bench holds the
+  collector at 0.4 V and drives the base from a unity follower of the
+  array's base line.
+- A ``dc`` line with brace expressions inside ``.control`` failed with "Bad
+  syntax", because braces are not expanded there: the sweep is a ``.dc``
+  card and ``run``.
+- A vector named ``dump`` clashed with the node ``dump``: renamed.
+- ngspice takes the first ``.option seed=``, so the header's seed overrode
+  the mismatch deck's: the model bench removes the seed from its copy of
+  the header, so the deck's own seed sets the draw.
+- A segment's current rises 0.26 % between 2.6 and 3.1 V of line voltage at
+  tt, so one output-conductance figure is not enough: a 9-point sweep, read
+  by monotone interpolation at each group's voltage.
+
+First full sign-off trial
+-------------------------
+
+A whole ``make signoff`` on the working tree before the fixes below
+(schematic cells with the extracted array, both configurations side by side):
+
+- The flow bench failed with "No rule to make target 2_1_floorplan.sdc".
+  Cause: the outer ``make -k -j2`` of ``make signoff`` passed its flags
+  through MAKEFLAGS into the flow's own make, which then ran its stages out
+  of order. Reproduced by running ``flow/run.sh`` with ``MAKEFLAGS="-k -j2"``.
+  Fix: ``flow/run.sh`` clears MAKEFLAGS, MFLAGS and MAKELEVEL and runs the
+  flow with ``-j1``; the flow bench then met its three rows.
+- Three of the 80 mismatch samples of the dnl bench (-40 C sample 30, 85 C
+  samples 1 and 5) ended in "timestep too small" at code 31 and gave no
+  value, so dnl and monotonic_mismatch failed. Cause: the gmin stepping of
+  the operating point did not find a solution with the 1 Tohm solver shunt.
+  Fix: the shunt went to 100 Gohm; all three samples converge, and at tt the
+  largest DNL reads 0.0043 LSB against 0.0027 LSB (the solver aid is
+  written beside the option in the bench).
+- The planted fault that puts the helper's collector on VDD gave no unary
+  figure: the unary bench's operating point failed on the faulted copy. A
+  1 Tohm solver shunt in the unary bench lets it converge; the faulted copy
+  then reads 32.6 % and is caught, and the unplanted bench reads 0.085 %
+  at tt. The patch itself had to be written again, as its context line still
+  named the 6.4 uA copy that is now 4.8 uA.
+- The planted thermometer fault gave no logic_bench figure: the testbench
+  ended with ``$fatal`` on a failure, and the sign-off read the word FATAL in
+  its log as an error of the run. The testbench now prints its counts and
+  ends with ``$finish`` in every case; ``make rtl-check`` still fails on any
+  failure count other than 0.
+- ``benches/time_benches.py`` passed a relative spice directory to ngspice,
+  which then could not load the kit's compiled models: every timed rerun
+  failed. The directory is made absolute.

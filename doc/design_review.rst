@@ -175,8 +175,10 @@ runs at corner crossings. Each row was seen in a simulation or in the files.
        and node A was an ideal source.
      - false figure on startup
      - The bench ramps VDD with EN low, then releases EN with the whole core
-       as node A's load, and times from the EN edge; the ramp with EN high is
-       printed (``ramp_settle_us``).
+       as node A's load, and times from the EN edge. The ramp with EN high
+       was printed (``ramp_settle_us``) until the sequencer raised EN from
+       the release synchroniser alone; since then it is the ``supply_ramp``
+       bench's case, the whole macro with EN high through a 10 us ramp.
      - ``startup`` at every corner
    * - R15
      - The level shifter was ratioed against VDD: 76 ns for the 127 to 128
@@ -346,3 +348,235 @@ from the reading of the concrete array plan.
      - risks the CI aim
      - The array and dnl benches are single operating points.
      - ``doc/bench_times.rst``
+
+Review of the second landing
+----------------------------
+
+The second landing was read as netlists and waveforms: a clean-clone CI run,
+the wake bench at slow and fast with its inner nodes saved, one independent
+reading of every cell, bench, the sequencer and the extraction step, and runs
+at five further corner crossings. Each row was seen in a simulation or in the
+files.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R23
+     - The dnl bench read the group currents between the cascodes and the
+       steering pairs, so a pair with IOUT and DUMP exchanged left dnl at
+       0.0007 LSB while the output was 16 LSB off.
+     - false figure on dnl
+     - Every pair's output and dump drains are ports of the open core; the
+       dnl bench reads both at codes 31 and 224, where every group is once
+       on and once off, and forms every code from what reaches IOUT.
+     - ``dnl`` at every corner (``output_share_min``,
+       ``off_output_max_na``); planted fault
+       ``tests/faults/binary_pair_exchanged.patch`` (B3), caught by ``dnl``
+   * - R24
+     - The unary row is a corner row on nominal netlists; a real part's
+       segment is often more than 1 % from the reference before any trim.
+     - degrades the datasheet's truth
+     - The row stays; the model prints the mismatch part (sigma of a segment
+       against the reference, and the share of parts whose every segment is
+       within 1 %), and the datasheet gives both.
+     - ``model`` (``unary_sigma_pct``, ``unary_within_1pct_pct``); datasheet
+   * - R25
+     - The supply monitor tripped on VDD - VREF, so with VREF ramped with VDD
+       it reported VDD valid near 0.7 V.
+     - breaks the pin contract
+     - A bandgap comparator on a resistor divider of VDD, which needs no VREF,
+       with hysteresis, and a bias-ready detector (``vdd_monitor``,
+       ``bias_ready``); the sequencer waits in WAKE for both.
+     - ``vdd_monitor`` (``vdd_monitor_trip`` and 40 mismatch samples),
+       ``monitor_ramp`` and ``monitor_ramp_slow`` (100 us and 1 ms ramps with
+       VREF alongside), ``supply_ramp`` (10 us, whole macro), ``vref_zero``
+   * - R26
+     - RST_N cleared the power-good count: one period of reset in RUN cost
+       about 9.5 us, and PD released with RST_N about 9.6 us.
+     - degrades wake
+     - The filter is an RC in the VDD domain; RST_N clears all of the logic.
+     - ``wake_cases`` (rows ``wake_reset_in_run`` and
+       ``wake_pd_with_reset``); the sequencer testbench
+   * - R27
+     - 162 uA from both rails at tt against 150 uA.
+     - fails active_current
+     - The start bias falls to a trickle once BOOST ends; VCAS from four
+       reference units alone; the base-current replica at a quarter of the
+       helper's current; the helper sink at one and a half reference units
+       (19.2 uA) in place of two.
+     - ``active`` at tt (``supply_ua``, both rails); ``mirror_loop`` at every
+       corner
+   * - R28
+     - wake and step judged against a fixed 100 nA and 50 nA; the dump loop
+       had a margin at code 0 only with a 100 Gohm shunt.
+     - degrades wake and step
+     - Both benches judge against the corner's own LSB (the reference
+       current over 32); the dump-loop bench has no shunt and says so where
+       code 0 has no crossing.
+     - ``wake``, ``step`` (``lsb_na``); ``dump_loop``
+   * - R29
+     - A test asserted the tie distance against LU.b, which signoff's drc
+       judges; the layout picture showed only the Metal3 tracks.
+     - degrades the layout's documents
+     - The assertion is dropped (the layout script still prints the figure);
+       a placement map with each group in its own colour.
+     - pytest; the datasheet's placement map
+   * - R30
+     - ``benches/blocks/`` held benches that no row ran; ``.ci/run`` ran the
+       configurations itself.
+     - degrades the tree
+     - The folder is gone; ``make signoff`` runs the configurations side by
+       side, and ``.ci/run`` calls ``make test && make signoff``.
+     - the tree; the clean-clone CI run
+
+Reading of the plan's changes after the second landing
+------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R31
+     - With the start bias off after WAKE, a VREF dip in RUN leaves the loop
+       dead while READY stays high.
+     - breaks start-up in RUN
+     - The start bias keeps a trickle into the op-amp in RUN, which is also
+       bias ready's VREF-free current; bias ready falling drops READY and
+       returns to WAKE, where BOOST and PRE run again.
+     - ``wake_cases`` (rows ``vref_dip_ready_drop`` and
+       ``vref_dip_recovery``)
+   * - R32
+     - Taking the start bias out of the VCAS replica on the code-load edge
+       would drop every collector by about 0.12 V.
+     - risks wake
+     - VCAS from reference units alone in WAKE and RUN; the start bias adds
+       to it during PRE only, six periods before the load.
+     - ``wake`` (``vcas_boost_end_mv``, ``vcas_load_mv``); ``unary`` and
+       ``dnl`` in the RUN state
+   * - R33
+     - With the count no longer cleared by RST_N and VDD up before VDDL,
+       nothing clears the count.
+     - breaks the reset test
+     - The filter is in the VDD domain; the sequencer has no count.
+     - the sequencer testbench (reset with VDD_OK high from time 0);
+       ``pd_rails``
+   * - R34
+     - The budgets: 100 uA cannot be promised; a quarter-area helper cannot
+       be drawn; an accurate monitor running in power-down needs about
+       0.3 Gohm; every new case on the whole macro adds CPU.
+     - degrades active, pd and CI
+     - 115 uA with an aim of 100; the replica at a quarter current on one
+       emitter; the accurate comparator powered only while EN is high, the
+       nanoampere comparator holding the filter in power-down; the whole
+       macro on the 100 us ramp as a make target, the monitor with the
+       sequencer alone in CI.
+     - ``active``; ``pd``; ``doc/bench_times.rst``
+   * - R35
+     - The model's agreement at tt is met by any model.
+     - degrades the model's proof
+     - The row stays; a record outside CI compares the model's carry sigma
+       and lowest-DNL distribution with the 80 transistor samples; the
+       mismatch bench fails when its spread is not one draw per device.
+     - ``make model-record`` (``doc/model_record.rst``); ``model``
+
+Reading of the circuit changes
+------------------------------
+
+The circuit plan for the changes above (the bandgap supply monitor, its
+filter, bias ready, the start bias's trickle, the VCAS replica, the quarter
+replica, the sequencer) was read once by an independent reviewer, given only
+the specification and the changed plan, before it was built. The reviewer
+worked by hand from the kit's model cards. Rows P1 to P9 are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A 0.2 us VREF dip in RUN never reached the logic: the reference copy
+       fell below its start-bias threshold late, and the open drain to VDDL
+       took 0.3 to 4 us to rise.
+     - blocks a row
+     - Bias ready trips at 40 to 65 % of the reference instead of 25 to
+       50 %, its output is stretched (about 0.2 us) so a short loss reaches
+       the logic, and both outputs reach VDDL through an inverter that drives
+       both ways.
+     - ``wake_cases`` at every corner (``vref_dip_ready_drop``)
+   * - P2
+     - A VDD collapse to 1 V within 0.1 us in RUN: the comparator's tap
+       follows VDD at once, its bipolars stop, and C2 keeps reporting valid.
+     - degrades the pin contract
+     - Partly fixed: bias ready sees the collapse (the start-bias pull-up
+       still works at 1 V) and READY falls; VDD_OK itself may stay high
+       through such a dip, because no current that needs no bipolar can pull
+       C2 down fast at 1 V. Not covered by a row.
+     - none; written in the datasheet's pin contract
+   * - P3
+     - With the tap overshooting at EN, a VDD between about 2.0 V and the
+       trip reads valid for up to 1 us after PD is released.
+     - degrades the pin contract
+     - Not fixed in the comparator: the tap starts above its value so the
+       comparator is valid within 80 to 560 ns at the corners. The sequencer
+       loads the code only at the eighth WAKE period with both inputs
+       synchronised, 1 us after EN, by which time the overshoot has decayed.
+     - none beyond ``wake``; the case needs PD released during a supply sag
+   * - P4
+     - The open drain and weak pull-up to VDDL made VDD_OK and BIAS_OK fall
+       in 0.15 to 4 us, and VDD_OK read valid while VDDL rose with VDD
+       absent.
+     - degrades the pin contract
+     - An hv inverter on VDDL with its gates at VDD level, which drives the
+       logic input both ways and reads not valid with VDD absent.
+     - ``wake_cases``, ``pd_rails``; sequencer testbench
+   * - P5
+     - A bias ready that rises after the WAKE count has expired loaded the
+       code at once, with node A, VCAS and the base line not precharged.
+     - degrades the pin contract
+     - A WAKE that ends without both inputs starts again, PRE and BOOST
+       included, every eight periods.
+     - sequencer testbench ("bias ready late"); ``vref_zero``
+   * - P6
+     - The start bias's op-amp share dropping on the code-load edge kicks
+       the reference by about 5 %.
+     - degrades margin
+     - A BOOST output of the sequencer drops the share three periods before
+       the load, and the start bias follows BOOST, not READY.
+     - ``wake`` (``iref_1pct_us``, ``settle_us``) at every corner and kept
+       crossing
+   * - P7
+     - The monitor's bipolars see 2 to 2.5 V of VCE at 3.6 V, beyond the
+       card's fitted range, against the rule of at most 0.5 V of VCB.
+     - degrades margin
+     - hv NMOS cascodes on both collectors from a tap near 0.72 VDD, and a
+       clamp on C2 so the cascode stays out of triode.
+     - ``vdd_monitor`` at every corner
+   * - P8
+     - The trip did not follow from the listed values; the 2u/2u mirror
+       added about 19 mV of sigma.
+     - degrades margin
+     - The divider and R_t set by simulation (trip 2.40 V rising, 2.34 V
+       falling in DC at tt); the mirror at 3u/3u.
+     - ``vdd_monitor`` and its 40 mismatch samples
+       (``vdd_monitor_trip_mismatch``)
+   * - P9
+     - The budget summed to about 114 to 117 uA against 115.
+     - degrades margin
+     - The monitor's default pull-down branch at 10 Mohm; the helper sink at
+       one and a half reference units.
+     - ``active`` at tt

@@ -15,9 +15,9 @@ $(RTL_BUILD)/tb_zarva_ladder_ctrl.vvp: rtl/tb_zarva_ladder_ctrl.sv $(RTL_SOURCES
 	mkdir -p $(RTL_BUILD)
 	iverilog $(RTL_IVERILOG_FLAGS) -s tb_zarva_ladder_ctrl -o $@ $^
 
-# The testbench ends in $fatal on a failure. rtl-test, the logic bench, exits 0 once
-# the run has printed its counts, so that sign-off judges them as figures, and
-# rtl-check fails the project's tests on any failure.
+# The testbench prints its counts and ends with $finish whatever they are. rtl-test,
+# the logic bench, fails only when the counts are missing, so that sign-off judges
+# them as figures, and rtl-check fails the project's tests on any failure.
 rtl-test: $(RTL_BUILD)/tb_zarva_ladder_ctrl.vvp
 	vvp -n $< > $(RTL_LOG) || true
 	cat $(RTL_LOG)
