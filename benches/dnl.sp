@@ -6,15 +6,15 @@ zarva-ladder dnl: each steering pair's output and dump currents at codes 31 and 
 * SOLVER AID
 * Newton's method from the starting point here did not converge for the whole
 * core's operating point within 1,000 iterations at tt, so the first 100
-* iterations are skipped and gmin stepping starts at once. A shunt from every
-* node to ground helps the rest: with 1 Tohm, 3 of the 80 mismatch samples of
-* one full signoff run (-40 C sample 30, 85 C samples 1 and 5) ended in
-* "timestep too small" at code 31; with 100 Gohm all three converge. The shunts
-* are a solver aid that the design does not have, and they make the figures
-* slightly worse: at tt the 100 Gohm run reads 0.0043 LSB for the largest DNL
-* against 0.0027 LSB with 1 Tohm, 0.025 nA into an output that is off against
-* 0.0025 nA, and an LSB 0.03 % larger (the 1 Tohm figures from that signoff
-* run, the 100 Gohm ones from a run of this deck alone at tt).
+* iterations are skipped and gmin stepping starts at once. A shunt of 100 Gohm
+* from every node to ground helps the rest: with 1 Tohm, some of the 80 mismatch
+* samples and tt ended in "timestep too small" at code 31 (see the design notes,
+* "Mismatch operating points and the monitor's off state"). The shunts are a
+* solver aid that the design does not have, and they make the figures slightly
+* worse: at tt the 100 Gohm run reads 0.0043 LSB for the largest DNL against
+* 0.0027 LSB with 1 Tohm, 0.025 nA into an output that is off against 0.0025 nA,
+* and an LSB 0.03 % larger (the 1 Tohm figures from one signoff run, the
+* 100 Gohm ones from a run of this deck alone at tt).
 .option noopiter rshunt=1e11
 
 * CODES 31 AND 224

@@ -2,10 +2,13 @@ zarva-ladder dump_loop: dump buffer loop gain at codes 0, 128 and 255, Tian prob
 .include include/open_top.spi
 
 * NO SHUNT
-* With the supply monitor's comparator held off the operating point converges at
-* every corner, so code 0 is shown as the circuit is: at fast, with IOUT near VDD
-* and no current in the load, the buffer's output stage sits in deep triode, the
-* loop gain stays below unity and the bench says that there is no crossing there.
+* The supply monitor's enable follows EN, as in the closed core: with its
+* comparator held off, as the other DC benches hold it, the operating point at
+* tt failed (design notes, "Mismatch operating points and the monitor's off
+* state"). The operating point converges at every corner without a shunt, so
+* code 0 is shown as the circuit is: at fast, with IOUT near VDD and no current in
+* the load, the buffer's output stage sits in deep triode, the loop gain stays
+* below unity and the bench says that there is no crossing there.
 
 * CORE, LOOP CUT AT THE DUMP BUFFER OUTPUT
 XDUT vdd 0 vddl vssr vref iout en_l 0 0 s0 s1 s2 s3 s4 s5 s6 b0 b1 b2 b3 b4 vdd_ok bias_ok
@@ -14,7 +17,7 @@ XDUT vdd 0 vddl vssr vref iout en_l 0 0 s0 s1 s2 s3 s4 s5 s6 b0 b1 b2 b3 b4 vdd_
 + d_s0 d_s1 d_s2 d_s3 d_s4 d_s5 d_s6 d_b0 d_b1 d_b2 d_b3 d_b4
 + iout iout iout iout iout iout iout iout iout iout iout iout
 + dump dump dump dump dump dump dump dump dump dump dump dump
-+ en_h 0 zarva_ladder_core_open
++ en_h en_h zarva_ladder_core_open
 VEN en_source 0 {vddl}
 REN en_source en_l 1k
 VPROBE dump dump_out DC 0 AC 1

@@ -31,11 +31,13 @@ VS s_source 0 {vddl}
 RS s_source s_on 1k
 
 * SOLVER AID
-* A 1 Tohm shunt from every node to ground, which the design does not have. With
-* the helper's collector on VDD (the planted fault of the beta helper) the
-* operating point at tt ended in "timestep too small" without it and converges
-* with it. It adds picoamperes to currents of 100 nA and more.
-.option rshunt=1e12
+* A 100 Gohm shunt from every node to ground, which the design does not have.
+* With the helper's collector on VDD (the planted fault of the beta helper) the
+* operating point at tt ended in "timestep too small" without a shunt; with 1 Tohm
+* the unplanted bench did so at tt too (see the design notes, "Mismatch operating
+* points and the monitor's off state"). It adds tens of picoamperes to currents
+* of 100 nA and more.
+.option rshunt=1e11
 
 .control
 set num_threads=1

@@ -61,6 +61,11 @@ XMD c1 c1 VDD VDD sg13_hv_pmos w=3u l=3u ; 13 mV of threshold sigma at VDD, and 
 XMO c2 c1 VDD VDD sg13_hv_pmos w=3u l=3u
 XMOFF1 c1 on VDD VDD sg13_hv_pmos w=0.5u l=0.5u ; mirror off in power-down
 XMOFF2 c2 off VSS VSS sg13_hv_nmos w=0.5u l=0.5u ; not valid in power-down
+* With the divider unpowered the cascodes are off, and the bipolars' collectors
+* would float on junction leakage alone: hold them at VSS while off. Minimum size;
+* off while the comparator runs, where each adds about 1 fF and leakage only.
+XMK1OFF k1 off VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+XMK2OFF k2 off VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 
 * DEFAULT PULL-DOWN
 * Below about 1.2 V the bipolars carry nothing, so a small current that needs no

@@ -639,3 +639,60 @@ A whole ``make signoff`` on the working tree before the fixes below
 - ``benches/time_benches.py`` passed a relative spice directory to ngspice,
   which then could not load the kit's compiled models: every timed rerun
   failed. The directory is made absolute.
+
+Mismatch operating points and the monitor's off state
+------------------------------------------------------
+
+The clean-clone CI run of commit 2d143ba ended SIGNOFF FAIL for
+``zarva_ladder``: two of the 80 mismatch samples of the dnl bench (85 C,
+samples 31 and 33) gave no value, each with "Transient op failed, timestep too
+small" at code 31, after dynamic gmin, true gmin and source stepping had
+failed. The solver aid alone did not cure it: the 80 samples run again from
+that run's folders with a 10 Gohm shunt failed in two other samples (-40 C
+sample 39, 85 C sample 25), and the 1 Tohm shunt had failed in three others
+before. Every one of these failures named the same device, the supply
+monitor's comparator bipolar ``xmon.xq1a``.
+
+Cause: the DC benches hold the monitor's comparator off. With the divider
+switch off, the cascode gate falls to 0 V, and the bipolars' collectors k1 and
+k2 were held by nothing but junction leakage and the solver shunt, so the
+operating point rested on a floating node.
+
+Fix: two minimum-size hv NMOS devices hold k1 and k2 at VSS while the
+comparator is off (gate ``off``, which is high only while EN and the settling
+blank are both low); they are off while it runs. Run again from the CI run's
+folders with the cells patched so, all 83 dnl runs (3 corners, 80 samples)
+converge with the 100 Gohm shunt, in 44 s of CPU on average against 53 s
+before. The operating point still rests on the solver at the margin: with the
+pull-downs, each of these failed once and was run again so, one run each:
+
+- the dnl runs with a 1 Tohm shunt: tt and 85 C sample 32 failed, so the
+  100 Gohm shunt stays;
+- ``unary`` at tt with its 1 Tohm shunt failed; with 100 Gohm it converges at
+  the three corners and at slow, 85 C (0.05 to 0.19 %), and the planted
+  faults on it are still caught (helper's collector on VDD: 2.7 to 96.8 %;
+  base-current mirror at 2:1: 2.26 % at slow, 85 C);
+- the model's whole-core run at tt with a 1 Tohm shunt failed; with 100 Gohm
+  it converges at tt and at tt with 2.7 V;
+- ``dump_loop`` at tt, which has no shunt, failed with the comparator held
+  off, and so did it with Newton's first iterations skipped and with 400 of
+  them; with the monitor's enable following EN, as in the closed core, it
+  converges at the three corners with the same phase margins to 0.001 degree.
+
+A second trial, the monitor's enable following EN in the dnl bench as well
+(and the pull-downs kept), failed in 2 of the first 34 dnl runs (85 C sample
+25, -40 C sample 29), so the other DC benches keep the comparator off. The
+mismatch samples differ from those before the change, because each added
+device draws its own mismatch and moves every later device's draw: the
+lowest DNL of a sample moved by up to 0.45 LSB, and the worst sample from
+-0.78 LSB (of the 78 that gave a value before) to -0.61 LSB (of all 80 after).
+At tt the monitor's trip moved by 0.02 mV and the power-down current from
+1.510 to 1.488 nA (``vdd_monitor`` and ``pd`` at tt, one run each).
+
+Attempts that did not help, each timed on the dnl bench at tt (58 s of CPU as
+built): a gmin factor of 100 (67 s), Newton for 300 iterations before gmin
+stepping (71 s), no gmin stepping (the operating point failed), one transient
+from code 31 to code 224 in place of the second operating point (153 s), a
+nodeset of the 249 core nodes outside the array from a converged run (98 s,
+1,307 iterations for each operating point), and a DC ramp of VDD from 0 in 27
+steps in place of each operating point (177 s).

@@ -580,3 +580,49 @@ worked by hand from the kit's model cards. Rows P1 to P9 are its findings.
      - The monitor's default pull-down branch at 10 Mohm; the helper sink at
        one and a half reference units.
      - ``active`` at tt
+
+Reading of the monitor's off-state pull-downs
+---------------------------------------------
+
+The two pull-downs that hold the comparator's collectors at VSS while it is off
+(design notes, "Mismatch operating points and the monitor's off state") were
+read once by an independent reviewer, given only the specification and the
+monitor's netlist, before the sign-off run that carries them. The reviewer
+worked by hand from the netlist and ran nothing; rows P10 to P12 are its
+findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P10
+     - In power-down, VDD reaches k1 through the mirror-off switch and the
+       off cascode, so the k1 pull-down adds the cascode's off current,
+       estimated at 0.05 to 1 nA at fast and 85 C; the clamp XMKC already
+       leaks about 16 times that.
+     - degrades margin
+     - None: the power-down row has its margin (50 nA).
+     - ``pd`` at every corner and ``pd_slow_high_supply``; ``pd`` at tt read
+       1.488 nA from VDD against 1.510 nA before (one run of the bench alone)
+   * - P11
+     - On entering power-down the pull-downs turn on before the divider
+       switch opens, and while the cascode gate decays (0.1 to 2 us) current
+       flows from VDD through the mirror and the cascode into them, estimated
+       at tens of microamperes for about 100 ns.
+     - degrades margin
+     - None: the clamp path already has this shape, and the power-down row
+       is a steady-state figure.
+     - none; ``pd`` holds PD from the start of its ramp, so it does not see
+       the entry
+   * - P12
+     - The logic of ``off`` (NOR of EN and the settling blank), the trip and
+       hysteresis, the start after EN and shorts in power-down.
+     - none found
+     - None.
+     - ``vdd_monitor`` (trip 2.4171 V at tt against 2.4171 V before, one run
+       of the bench alone), ``wake``

@@ -5,9 +5,10 @@ zarva-ladder model: each steering pair's output and dump currents at codes 0, 31
 
 * SOLVER AID
 * The same as the dnl bench's: Newton's method from the starting point does not
-* converge for the whole core, so gmin stepping starts at once, and a 1 Tohm shunt on
-* every node shortens it.
-.option noopiter rshunt=1e12
+* converge for the whole core, so gmin stepping starts at once, and a 100 Gohm shunt
+* on every node helps it (with 1 Tohm the operating point at tt failed; design notes,
+* "Mismatch operating points and the monitor's off state").
+.option noopiter rshunt=1e11
 
 * CODES
 * Codes 31 and 224 are the dnl bench's two operating points; codes 0 and 255 are run
