@@ -1,6 +1,11 @@
 zarva-ladder supply_ramp: VDD ramped with the logic rail, clock and reset valid and PD low
 .include include/macro.spi
 .include include/ctrl_cosim.spi
+* STEP ESTIMATE
+* ngspice's truncation tolerance of 1 with the sequencer co-simulated, as the
+* start-up and rail-order benches set it: with 7 (xtrtol=7, as the wake benches
+* keep it) the step collapsed on the beta helper ("timestep too small") at about
+* 0.85 V of the ramp at slow in a clean-clone CI run.
 .include include/clock.spi
 .param clock_start = 10n
 .include include/reset_released.spi

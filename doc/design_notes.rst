@@ -696,3 +696,21 @@ from code 31 to code 224 in place of the second operating point (153 s), a
 nodeset of the 249 core nodes outside the array from a converged run (98 s,
 1,307 iterations for each operating point), and a DC ramp of VDD from 0 in 27
 steps in place of each operating point (177 s).
+
+Supply ramp at slow with the coarser step estimate
+--------------------------------------------------
+
+The clean-clone CI run of commit c605ba5 (the pull-downs above) ended
+SIGNOFF FAIL for ``zarva_ladder`` on one run: ``supply_ramp`` at slow stopped
+with "timestep too small" on the beta helper ``xqh`` 3.15 us into its 10 us
+VDD ramp (about 0.85 V), so ``ready_after_supply`` and
+``ready_vdd_10us_ramp`` had no value there. Every other row was met, the 83
+dnl runs included. Cause: the same collapse of the step on the helper early in
+a VDD ramp that the start-up and rail-order benches met before (above,
+"Start-up and rail-order benches stopped in the VDD ramp"), here after the
+co-simulated benches were given xtrtol=7 to keep ngspice's default truncation
+tolerance (the run of 2d143ba passed with it, before the two devices changed
+the step sequence). Fix: the option moved from the shared co-simulation
+include into the benches that keep it (function, wake, wake_cases, vref_zero
+and the monitor ramps); ``supply_ramp`` runs with the tolerance of 1 that
+ngspice sets with XSPICE devices present.
