@@ -78,6 +78,69 @@ skipped its failing Newton start (ad61ce2).
 Clean-clone CI runs
 -------------------
 
+``.ci/run`` on commit 9469d4a (the supply ramp bench at the finer step
+estimate since c605ba5) in a fresh clone with an empty HOME, on the machine's
+eight cores, on 2026-12-25: 2,296 s of wall time (38 min 16 s), ``SIGNOFF
+PASS`` for ``npn_array`` and ``SIGNOFF PASS`` for ``zarva_ladder``, exit 0,
+376 s over the 30-minute aim (``ci_wall_time`` in ``signoff/pending``). Three
+ngspice runs of ``make ramp-100us``, started before it, were stopped (SIGSTOP)
+for the whole of the run, so nothing else ran. Its parts, from the times of
+its output files and the checks' own times:
+
+- 279 s before sign-off: the Python environment and the layout (21 s),
+  ``signoff extract`` with its LVS for the project's own copy of the
+  extraction (222 s), then ``make test``;
+- the macro's configuration, 2,017 s: spec check 1,745 s (signoff's own
+  extraction and LVS of the array, 209 s, then every bench at every corner
+  and crossing row with the 80 mismatch runs and the 40 monitor samples,
+  1,536 s on eight cores), planted faults 271 s (the same extraction and LVS
+  again under each patched copy, then their benches);
+- the array's configuration beside it, ended 821 s into the run (DRC 52 s,
+  extraction 218 s, LVS 220 s, spec 265 s, planted fault 277 s);
+- the model's command 107 s of CPU at tt and 103 s at tt with 2.7 V (its
+  printed ``cpu_s``, ngspice and the draws together); the flow's command,
+  the OpenROAD flow at slow and fast and the gate-level testbench, 76 s of
+  wall time from its folder to its log.
+
+Three serial passes of the sign-off's extraction and LVS of the same array
+take about 650 s, on one core each, before any bench of the macro starts and
+again under the faults; the spec check is bound by CPU. The attempts to cut
+it are those of the design notes ("Mismatch operating points and the
+monitor's off state", "Supply ramp at slow with the coarser step estimate")
+and the move of the longest project rows to the front of the project's rows.
+The last did not help much: signoff starts the locked file's rows first, so
+the supply ramp at slow (707 s) started 1,317 s into the run and ended alone,
+158 s after the other runs. None brought the run within 30 minutes.
+
+The run before it, on commit c605ba5 (the monitor's off-state pull-downs and
+the solver shunts of the DC benches), the same way: 2,060 s of wall time
+(34 min 20 s), ``SIGNOFF PASS`` for ``npn_array`` and ``SIGNOFF FAIL`` for
+``zarva_ladder``, exit 2: ``supply_ramp`` stopped at slow 3.15 us into its
+ramp (design notes, "Supply ramp at slow with the coarser step estimate"), so
+that run, which would have been the longest of the spec check, ended early.
+Its parts, from the times of its output files and the checks' own times:
+231 s before sign-off (Python environment and layout 20 s, ``signoff
+extract`` with its LVS for the project's own copy of the extraction 189 s,
+then ``make test``); the macro's configuration 1,829 s (spec check 1,545 s,
+of which 204 s are signoff's own extraction and LVS of the array before the
+first bench; planted faults 282 s, most of it the same extraction and LVS
+again under each patched copy); the array's configuration beside it, ended
+729 s into the run. The benches' runs took 10,345 s together (dnl 3,943 s
+for its 83 runs, wake_cases 887 s, supply_ramp 847 s without its slow run,
+function 801 s), plus the model and flow commands.
+
+The run before it, on commit 2d143ba (the datasheet script, the flow's make
+isolation and the first solver shunts), the same way: 2,270 s of wall time
+(37 min 50 s), ``SIGNOFF PASS`` for ``npn_array`` and ``SIGNOFF FAIL`` for
+``zarva_ladder``, exit 2: two of the 80 dnl mismatch runs gave no value
+(design notes, "Mismatch operating points and the monitor's off state").
+Its parts: 281 s before sign-off (own extraction 231 s); the macro's
+configuration 1,988 s (spec check 1,700 s, of which 231 s are signoff's
+extraction and LVS of the array; planted faults 288 s); the array's
+configuration beside it, ended 847 s into the run. The benches' runs took
+11,256 s together (dnl 4,387 s, supply_ramp 1,210 s, function 849 s,
+wake_cases 848 s).
+
 ``.ci/run`` on commit 0517475 (the array's capacitance table, its tests and
 documents added since 6f3ec42) in a fresh clone with an empty HOME, on the
 machine's eight cores, on 2026-12-25, with nothing else running: 1,269 s of

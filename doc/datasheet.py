@@ -203,6 +203,15 @@ def read_values(path):
     return records
 
 
+def worse(spec, first, second):
+    """The record further against a row's one-sided limit: the larger under a max, the smaller over a min."""
+    if ("max" in spec) == ("min" in spec):
+        raise InputError(f"row {spec['name']} at {first.where}: two values, and no one-sided limit to pick the worse")
+    if "max" in spec:
+        return second if second.value > first.value else first
+    return second if second.value < first.value else first
+
+
 def printed_value(text, name):
     """A figure printed as 'name = number'; lines that repeat it must agree."""
     found = re.findall(rf"(?im)^{re.escape(name)}\s*=\s*(\S+)\s*$", text)
@@ -236,13 +245,17 @@ class Run:
             raise InputError(f"{config}: no corners")
         self.records = read_values(self.folder / "spec" / "values.csv")
 
+        # A bench may print a row's figure more than once at one place (the dump loop
+        # at three codes): the row's worst against its limit stands for the place.
         self.values = {}
         for record in self.records:
             if record.row not in self.specs:
                 raise InputError(f"values.csv names a row {record.row!r} that {config} does not hold")
-            if (record.row, record.where) in self.values:
-                raise InputError(f"values.csv holds row {record.row} at {record.where} twice")
-            self.values[record.row, record.where] = record
+            key = record.row, record.where
+            if key in self.values:
+                self.values[key] = worse(self.specs[record.row], self.values[key], record)
+            else:
+                self.values[key] = record
 
     @property
     def typical(self):

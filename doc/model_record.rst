@@ -5,19 +5,15 @@ The static model (``zarva_ladder/model.py``) is held here to the transistors whe
 mismatch makes them differ, which the model's row at tt cannot show. This record is
 written by ``doc/model_record.py`` (``make model-record``) outside CI.
 
-The figures come from trial runs in the working tree at commit 5419f53 with uncommitted
-changes (``signoff sim signoff/zarva_ladder.toml dnl --samples 4 --corner tt`` and
-``signoff sim signoff/zarva_ladder.toml model --corner tt``), not from a clean-clone CI
-run. They show only that the record works, and the record is to be written again from
-the next clean-clone CI run. The model's terms are those of its bench at tt, 2.7 V:
-sigma of one npn13G2 10.08 %, K = 10, beta 446.6 at VBE 0.5435 V. It takes 10,000 draws
-with numpy seed 1. The transistor side is the 8 fixed-seed samples of the row
-``dnl_mismatch`` on schematic cells with the extracted array, each formed from its pair
-files as the dnl bench forms it.
+The figures come from the clean-clone CI run of 9469d4a. The model's terms are those of
+its bench at tt, 2.7 V: sigma of one npn13G2 10.08 %, K = 10, beta 446.6 at VBE 0.5435
+V. It takes 10,000 draws with numpy seed 1. The transistor side is the 80 fixed-seed
+samples of the row ``dnl_mismatch`` on schematic cells with the extracted array, each
+formed from its pair files as the dnl bench forms it.
 
 Note that a sample's seed sets its draw at every place, and the kit's area factor does
-not move with temperature, so the 8 samples hold 4 independent draws. A sigma from 4
-draws has a standard error of about 41 %, and a mean one of 0.50 sigma.
+not move with temperature, so the 80 samples hold 40 independent draws. A sigma from 40
+draws has a standard error of about 11 %, and a mean one of 0.16 sigma.
 
 Major carries
 -------------
@@ -29,36 +25,36 @@ Sigma of the DNL at each carry from code 32j + 31 to 32j + 32, in LSB.
 
    * - Carry to code
      - Model
-     - tt temp=-40 vdd=2.7 (4)
-     - tt temp=85 vdd=2.7 (4)
+     - tt temp=-40 vdd=2.7 (40)
+     - tt temp=85 vdd=2.7 (40)
    * - 32
      - 0.253
-     - 0.305
-     - 0.305
+     - 0.232
+     - 0.232
    * - 64
      - 0.252
-     - 0.264
-     - 0.263
+     - 0.219
+     - 0.219
    * - 96
      - 0.249
-     - 0.382
-     - 0.381
+     - 0.245
+     - 0.245
    * - 128
      - 0.252
-     - 0.440
-     - 0.440
+     - 0.267
+     - 0.267
    * - 160
      - 0.251
-     - 0.330
-     - 0.330
+     - 0.255
+     - 0.255
    * - 192
      - 0.252
-     - 0.228
-     - 0.228
+     - 0.250
+     - 0.250
    * - 224
      - 0.252
-     - 0.227
-     - 0.227
+     - 0.213
+     - 0.213
 
 Lowest DNL
 ----------
@@ -70,20 +66,20 @@ Each part's lowest DNL over its 255 steps, in LSB.
 
    * - Statistic
      - Model
-     - tt temp=-40 vdd=2.7 (4)
-     - tt temp=85 vdd=2.7 (4)
+     - tt temp=-40 vdd=2.7 (40)
+     - tt temp=85 vdd=2.7 (40)
    * - mean
      - -0.290
-     - -0.340
-     - -0.340
+     - -0.288
+     - -0.288
    * - sigma
      - 0.163
-     - 0.199
-     - 0.199
+     - 0.137
+     - 0.137
    * - lowest
      - -1.073
-     - -0.585
-     - -0.585
+     - -0.615
+     - -0.615
 
 Units per LSB
 -------------

@@ -125,7 +125,6 @@ def test_unknown_netlist_fails(tmp_path):
     (lambda text: text.replace("row,where,value,unit,netlist", "row,where,value,unit"), "no column netlist"),
     (lambda text: text.replace("1.361", "1.3.61"), "not a number"),
     (lambda text: text.replace("1.361", "nan"), "not finite"),
-    (lambda text: text + "wake,tt,1.4,us,schematic\n", "twice"),
     (lambda text: text + "wake_typo,tt,1.4,us,schematic\n", "does not hold"),
 ])
 def test_bad_values_fail(tmp_path, change, message):
@@ -134,6 +133,30 @@ def test_bad_values_fail(tmp_path, change, message):
     values.write_text(change(values.read_text()))
     with pytest.raises(InputError, match=message):
         datasheet.Run(run, CONFIG)
+
+
+@pytest.mark.parametrize("first, second", [("1.4", "1.2"), ("1.2", "1.4")])
+def test_row_printed_twice_at_a_place_takes_the_larger_under_a_max(tmp_path, first, second):
+    run = copied_run(tmp_path)
+    values = run / "spec" / "values.csv"
+    lines = [line for line in values.read_text().splitlines() if not line.startswith("wake,tt,")]
+    lines += [f"wake,tt,{first},us,schematic", f"wake,tt,{second},us,schematic"]
+    values.write_text("\n".join(lines) + "\n")
+    assert datasheet.Run(run, CONFIG).values["wake", "tt"].value == 1.4
+
+
+@pytest.mark.parametrize("first, second", [("0.05", "0.3"), ("0.3", "0.05")])
+def test_row_printed_twice_at_a_place_takes_the_smaller_over_a_min(first, second):
+    spec = {"name": "dump_loop_pm", "min": 45}
+    records = [datasheet.Record("dump_loop_pm", "tt", float(value), "deg", "schematic") for value in (first, second)]
+    assert datasheet.worse(spec, *records).value == 0.05
+
+
+def test_row_printed_twice_with_two_limits_fails():
+    spec = {"name": "function_typical", "min": 97, "max": 103}
+    records = [datasheet.Record("function_typical", "tt", value, "nA", "schematic") for value in (99.0, 101.0)]
+    with pytest.raises(InputError, match="one-sided"):
+        datasheet.worse(spec, *records)
 
 
 def test_missing_values_fail(tmp_path):
