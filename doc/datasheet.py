@@ -534,46 +534,38 @@ def linearity_curves(run, name):
     return pictures
 
 
-def wake_curve(run, name):
+def settling_curve(run, name, bench, edge, window, scale, band, xlabel, what, picture, title):
+    """|IOUT - final| in LSB against time from an edge at every corner, from the bench's curve files."""
     figure, axes = corner_figure()
-    limit = run.specs["wake"].get("max")
+    limit = run.specs[bench].get("max")
     for corner in run.corner_names:
-        time, error = settling(place_folder(run.folder, "wake", corner) / "wake_curve.txt", WAKE_RELEASE)
-        shown = time >= -0.2e-6
-        axes.semilogy(time[shown] * 1e6, np.maximum(np.abs(error[shown]), 1e-3), label=corner,
+        time, error = settling(place_folder(run.folder, bench, corner) / f"{bench}_curve.txt", edge)
+        shown = (time >= window[0]) & (time <= window[1])
+        axes.semilogy(time[shown] * scale, np.maximum(np.abs(error[shown]), 1e-3), label=corner,
                       color=CORNER_COLOURS.get(corner), lw=0.9)
-    axes.axhline(1.0, color="0.4", ls="--", lw=0.8)
+    axes.axhline(band, color="0.4", ls="--", lw=0.8)
     if limit is not None:
         axes.axvline(limit, color="0.4", ls=":", lw=0.8)
-    axes.set_xlabel("time from PD release (us)")
+    axes.set_xlabel(xlabel)
     axes.set_ylabel("|IOUT - final| (LSB)")
     axes.set_ylim(1e-3, 1e3)
     axes.grid(alpha=0.3, which="both")
     axes.legend(fontsize=8)
-    note = f"wake bench, code 200, {SOURCE_TEXT[run.source('wake')]}"
+    note = f"{bench} bench, {what}, {SOURCE_TEXT[run.source(bench)]}"
     footer(figure, note, name)
-    return {"datasheet_wake.png": png(figure, f"Wake-up, {note}, {name}")}
+    return {picture: png(figure, f"{title}, {note}, {name}")}
+
+
+def wake_curve(run, name):
+    # The band is 1 LSB and the limit the wake row's, in microseconds.
+    return settling_curve(run, name, "wake", WAKE_RELEASE, (-0.2e-6, np.inf), 1e6, 1.0,
+                          "time from PD release (us)", "code 200", "datasheet_wake.png", "Wake-up")
 
 
 def step_curve(run, name):
-    figure, axes = corner_figure()
-    limit = run.specs["step"].get("max")
-    for corner in run.corner_names:
-        time, error = settling(place_folder(run.folder, "step", corner) / "step_curve.txt", STEP_EDGE)
-        shown = (time >= -20e-9) & (time <= 200e-9)
-        axes.semilogy(time[shown] * 1e9, np.maximum(np.abs(error[shown]), 1e-3), label=corner,
-                      color=CORNER_COLOURS.get(corner), lw=0.9)
-    axes.axhline(0.5, color="0.4", ls="--", lw=0.8)
-    if limit is not None:
-        axes.axvline(limit, color="0.4", ls=":", lw=0.8)
-    axes.set_xlabel("time from the code change (ns)")
-    axes.set_ylabel("|IOUT - final| (LSB)")
-    axes.set_ylim(1e-3, 1e3)
-    axes.grid(alpha=0.3, which="both")
-    axes.legend(fontsize=8)
-    note = f"step bench, 127 to 128, {SOURCE_TEXT[run.source('step')]}"
-    footer(figure, note, name)
-    return {"datasheet_step.png": png(figure, f"Code step, {note}, {name}")}
+    # The band is 0.5 LSB and the limit the step row's, in nanoseconds.
+    return settling_curve(run, name, "step", STEP_EDGE, (-20e-9, 200e-9), 1e9, 0.5,
+                          "time from the code change (ns)", "127 to 128", "datasheet_step.png", "Code step")
 
 
 def drift_curve(run, name):

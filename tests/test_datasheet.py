@@ -105,20 +105,16 @@ def test_figure_printed_badly_fails(text):
         datasheet.printed_value(text, "settle_us")
 
 
-def test_unit_that_differs_fails(tmp_path):
+@pytest.mark.parametrize("old, new, figure, unit, message", [
+    ("1.339,us", "1.339,ns", "wake.settle_us", "us", "unit"),
+    ("20.6,ns,layout", "20.6,ns,nokit", "step.settle_ns", "ns", "nokit"),
+])
+def test_bad_record_of_a_row_fails(tmp_path, old, new, figure, unit, message):
     run = copied_run(tmp_path)
     values = run / "spec" / "values.csv"
-    values.write_text(values.read_text().replace("1.339,us", "1.339,ns"))
-    with pytest.raises(InputError, match="unit"):
-        row("wake.settle_us", "us", run=datasheet.Run(run, CONFIG))
-
-
-def test_unknown_netlist_fails(tmp_path):
-    run = copied_run(tmp_path)
-    values = run / "spec" / "values.csv"
-    values.write_text(values.read_text().replace("20.6,ns,layout", "20.6,ns,nokit"))
-    with pytest.raises(InputError, match="nokit"):
-        row("step.settle_ns", "ns", run=datasheet.Run(run, CONFIG))
+    values.write_text(values.read_text().replace(old, new))
+    with pytest.raises(InputError, match=message):
+        row(figure, unit, run=datasheet.Run(run, CONFIG))
 
 
 @pytest.mark.parametrize("change, message", [
