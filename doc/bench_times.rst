@@ -3,10 +3,12 @@ Bench run times
 
 CPU time of each bench's run at tt, from ``make bench-times``
 (``benches/time_benches.py``) on 2026-12-25: every run folder that the
-clean-clone CI run of commit a4d63ae left at tt was run again as signoff ran
-it, eight at a time with nothing else running, and each ngspice process's
-user and system time read with ``wait4``; then the array configuration's tt
-folder alone. Schematic cells with the extracted npn array.
+clean-clone CI run of commit 9469d4a left at tt was run again as signoff ran
+it, five at a time, with the three ngspice runs of ``make ramp-100us``
+running beside them (and, for the last 3 minutes, ``make crossings``), and each ngspice process's user and system time read
+with ``wait4``. Schematic cells with the extracted npn array. The model's and
+the flow's commands are not decks and are not run again: their figures, from
+the CI run itself, follow the table.
 
 .. list-table::
    :header-rows: 1
@@ -14,66 +16,80 @@ folder alone. Schematic cells with the extracted npn array.
    * - Bench
      - CPU at tt (s)
      - Runs in one CI run
-   * - function
-     - 232.0
-     - 3 corners, 1 crossing row
    * - supply_ramp
-     - 176.6
-     - 3 corners
-   * - wake
-     - 143.9
-     - 3 corners, 2 crossing rows
-   * - startup
-     - 122.1
+     - 555.1
+     - 3 corners (10 us ramp)
+   * - wake_cases
+     - 267.6
      - 3 corners
    * - drift
-     - 120.1
+     - 240.1
      - tt
+   * - function
+     - 183.7
+     - 3 corners, 1 crossing row
+   * - monitor_ramp_slow
+     - 169.2
+     - 3 corners (1 ms ramp)
+   * - startup
+     - 132.2
+     - 3 corners
    * - dump_loop
-     - 116.3
+     - 130.7
      - 3 corners
-   * - mirror_loop
-     - 71.4
-     - 3 corners
+   * - wake
+     - 117.5
+     - 3 corners, 2 crossing rows
    * - pd_rails
-     - 67.4
+     - 112.4
      - 3 corners, 2 rail orders each
+   * - mirror_loop
+     - 76.5
+     - 3 corners
    * - step
-     - 35.2
+     - 47.4
      - 3 corners, 1 crossing row
    * - dnl
-     - 16.8
+     - 39.9
      - 3 corners and 80 mismatch samples
-   * - active
-     - 15.7
-     - tt
    * - unary
-     - 13.5
+     - 24.8
      - 3 corners, 1 crossing row
+   * - active
+     - 22.8
+     - tt
    * - pd
-     - 12.9
+     - 19.4
      - 3 corners, 1 crossing row
-   * - vi_loop
-     - 0.8
+   * - monitor_ramp
+     - 16.6
+     - 3 corners (100 us ramp)
+   * - vref_zero
+     - 11.2
      - 3 corners
    * - vdd_monitor
-     - 0.2
-     - 3 corners
-   * - array (array configuration)
-     - 15.2
+     - 8.0
+     - 3 corners and 40 mismatch samples
+   * - vi_loop
+     - 4.5
      - 3 corners
 
-The dnl bench takes 16.8 s at tt against its budget of 90 CPU seconds. The
-function bench is the longest: its pattern starts after the sequencer's
-64-period power-good count (8 us of the 15.25 us run), which the product
-needs and the bench cannot skip; wake, startup and supply_ramp wait through
-the same count.
+The model's command printed 107 s of CPU at tt and 103 s at tt with 2.7 V
+(ngspice and its 10,000 draws together), against its budget of 5 CPU minutes;
+the flow's command, the OpenROAD flow at slow and fast and the routed
+netlist's testbench in Icarus, took 76 s from its folder to its log, against
+its budget of 10 CPU minutes. The dnl bench takes 39.9 s at tt, two
+gmin-stepped operating points of the whole core (codes 31 and 224); its 80
+mismatch runs at 2.7 V are the largest share of a CI run (38 %, run of
+c605ba5). The supply ramp is the longest run: its co-simulated sequencer
+keeps ngspice's truncation tolerance at 1 (design notes, "Supply ramp at
+slow with the coarser step estimate"), and its slow run took 707 s in the CI
+run.
 
-The same table of 2026-12-24, from the folders of the CI run of ab02aaa
-with four other ngspice runs sharing the machine for part of the time, gave
-0.9 to 2.5 times these figures (function 329.2 s, dnl 35.0 s, unary 33.6 s,
-startup 115.1 s before its tighter truncation estimate); dnl has since
-skipped its failing Newton start (ad61ce2).
+The earlier tables of this record, from the folders of the CI runs of
+a4d63ae and ab02aaa, are superseded by the benches of the supply monitor,
+bias ready and the two operating points of the dnl bench; they gave dnl
+16.8 s and function 232.0 s at tt.
 
 Clean-clone CI runs
 -------------------

@@ -9,6 +9,215 @@ worst-case resistors, capacitors and bipolars at 85 C and 2.7 V; sf and fs at
 with the extracted npn array, with no mismatch. Each run is recorded below,
 failures too; the first run of a commit that later failed is kept.
 
+Run of 2026-12-25 at commit dfb388a (failed)
+--------------------------------------------
+
+The first crossing run with the VREF-free supply monitor, bias ready, the
+start bias's trickle, the VCAS replica from reference units, the quarter
+base-current replica and the monitor's off-state pull-downs. The runner wrote
+"dfb388a with uncommitted changes": the uncommitted change was the document
+``doc/bench_times.rst`` alone, and the cells and benches are those of 9469d4a,
+whose clean-clone CI run signed off both configurations. The three ngspice
+runs of ``make ramp-100us``, and at its start ``make bench-times``, shared the
+machine. 55 of the
+56 runs printed their figures. The power-down bench stopped at sf, -40 C,
+2.7 V with "timestep too small" at the monitor's divider top 4.9 us into its
+VDD ramp, so ``pd_current`` has no figure there; that run's folder, run
+again with ``trtol=1`` (the tolerance of the start-up and rail-order benches),
+reads 1.110 nA from VDD and 0.494 nA from VDDL. The bench is not changed
+(``crossing_pd_sf_cold`` in ``signoff/pending``). Every other row is met at
+every crossing: wake 1.332 to 1.625 us (worst fs, 85 C), unary at most 0.211 %,
+step at most 27.1 ns, the loops' phase margins at least 56.1, 51.0 and
+110.7 degrees, and the monitor's trip 2.418 to 2.451 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Crossing
+     - Figures
+   * - vi_loop
+     - ss_cold_high
+     - iref_ua=2.939, mirror_error_pct=0.0057307, pm_deg=63.961, ugf_hz=1.0977e+07, dc_gain_db=93.572, pm_boost_deg=76.781, ugf_boost_hz=2.7349e+07, opamp_out_max_v=3.6
+   * - vi_loop
+     - ff_hot_low
+     - iref_ua=3.5182, mirror_error_pct=0.0074791, pm_deg=56.124, ugf_hz=9.8068e+06, dc_gain_db=91.414, pm_boost_deg=62.256, ugf_boost_hz=1.9964e+07, opamp_out_max_v=2.7
+   * - vi_loop
+     - tt_passives_wcs_hot_low
+     - iref_ua=2.8788, mirror_error_pct=0.006147, pm_deg=62.115, ugf_hz=6.8814e+06, dc_gain_db=91.897, pm_boost_deg=70.237, ugf_boost_hz=1.4237e+07, opamp_out_max_v=2.7
+   * - vi_loop
+     - sf_cold
+     - iref_ua=3.2327, mirror_error_pct=0.0031919, pm_deg=59.091, ugf_hz=1.1853e+07, dc_gain_db=92.666, pm_boost_deg=68.727, ugf_boost_hz=2.4141e+07, opamp_out_max_v=2.7
+   * - vi_loop
+     - sf_hot
+     - iref_ua=3.1665, mirror_error_pct=0.0067531, pm_deg=59.044, ugf_hz=8.0955e+06, dc_gain_db=91.832, pm_boost_deg=66.192, ugf_boost_hz=1.6583e+07, opamp_out_max_v=2.7
+   * - vi_loop
+     - fs_cold
+     - iref_ua=3.2326, mirror_error_pct=0.0028828, pm_deg=59.765, ugf_hz=1.1624e+07, dc_gain_db=92.424, pm_boost_deg=69.349, ugf_boost_hz=2.3444e+07, opamp_out_max_v=2.7
+   * - vi_loop
+     - fs_hot
+     - iref_ua=3.1665, mirror_error_pct=0.0061932, pm_deg=59.657, ugf_hz=7.9588e+06, dc_gain_db=91.597, pm_boost_deg=66.762, ugf_boost_hz=1.6181e+07, opamp_out_max_v=2.7
+   * - mirror_loop
+     - ss_cold_high
+     - ugf_hz=3.4946e+06, phase_deg=-122.58, pm_deg=57.417, dc_gain_db=72.34
+   * - mirror_loop
+     - ff_hot_low
+     - ugf_hz=3.1584e+06, phase_deg=-129.04, pm_deg=50.962, dc_gain_db=71.686
+   * - mirror_loop
+     - tt_passives_wcs_hot_low
+     - ugf_hz=2.1328e+06, phase_deg=-127.19, pm_deg=52.81, dc_gain_db=67.32
+   * - mirror_loop
+     - sf_cold
+     - ugf_hz=4.2036e+06, phase_deg=-123.42, pm_deg=56.581, dc_gain_db=74.075
+   * - mirror_loop
+     - sf_hot
+     - ugf_hz=2.5715e+06, phase_deg=-128.25, pm_deg=51.75, dc_gain_db=69.675
+   * - mirror_loop
+     - fs_cold
+     - ugf_hz=4.2119e+06, phase_deg=-123.23, pm_deg=56.773, dc_gain_db=74.073
+   * - mirror_loop
+     - fs_hot
+     - ugf_hz=2.5747e+06, phase_deg=-128.11, pm_deg=51.891, dc_gain_db=69.676
+   * - dump_loop
+     - ss_cold_high
+     - dc_gain_db=69.368..71.525, pm_deg=124.4..132.13
+   * - dump_loop
+     - ff_hot_low
+     - dc_gain_db=-19.806..72.442, pm_deg=110.66..117.01
+   * - dump_loop
+     - tt_passives_wcs_hot_low
+     - dc_gain_db=-18.251..69.522, pm_deg=113.65..120.36
+   * - dump_loop
+     - sf_cold
+     - dc_gain_db=62.381..72.66, pm_deg=121.23..127.28
+   * - dump_loop
+     - sf_hot
+     - dc_gain_db=-18.411..70.69, pm_deg=111.57..117.98
+   * - dump_loop
+     - fs_cold
+     - dc_gain_db=65.741..72.879, pm_deg=121.95..128.54
+   * - dump_loop
+     - fs_hot
+     - dc_gain_db=-20.508..70.916, pm_deg=112.01..118.69
+   * - unary
+     - ss_cold_high
+     - unary_error_max_pct=0.020496, mirror_ratio_error_pct=0.020913, helper_vcb_v=-0.40964, helper_ib_na=0.57098, replica_vcb_v=0.63619, replica_vce_v=1.4305, iref_ua=2.9388, iout_ua=20.576
+   * - unary
+     - ff_hot_low
+     - unary_error_max_pct=0.10101, mirror_ratio_error_pct=0.018684, helper_vcb_v=0.21719, helper_ib_na=-2.7112, replica_vcb_v=0.3117, replica_vce_v=0.94037, iref_ua=3.5179, iout_ua=24.65
+   * - unary
+     - tt_passives_wcs_hot_low
+     - unary_error_max_pct=0.21085, mirror_ratio_error_pct=0.019234, helper_vcb_v=-0.044237, helper_ib_na=-5.3593, replica_vcb_v=0.40923, replica_vce_v=1.0483, iref_ua=2.8786, iout_ua=20.193
+   * - unary
+     - sf_cold
+     - unary_error_max_pct=0.0042174, mirror_ratio_error_pct=0.012656, helper_vcb_v=-0.40114, helper_ib_na=0.54021, replica_vcb_v=0.5434, replica_vce_v=1.3329, iref_ua=3.2325, iout_ua=22.627
+   * - unary
+     - sf_hot
+     - unary_error_max_pct=0.14294, mirror_ratio_error_pct=0.018919, helper_vcb_v=-0.030905, helper_ib_na=-3.7578, replica_vcb_v=0.3608, replica_vce_v=0.99334, iref_ua=3.1663, iout_ua=22.196
+   * - unary
+     - fs_cold
+     - unary_error_max_pct=0.044213, mirror_ratio_error_pct=0.012056, helper_vcb_v=-0.40122, helper_ib_na=1.7886, replica_vcb_v=0.59268, replica_vce_v=1.3822, iref_ua=3.2325, iout_ua=22.618
+   * - unary
+     - fs_hot
+     - unary_error_max_pct=0.12957, mirror_ratio_error_pct=0.018103, helper_vcb_v=-0.031003, helper_ib_na=-3.3858, replica_vcb_v=0.41051, replica_vce_v=1.0431, iref_ua=3.1663, iout_ua=22.193
+   * - step
+     - ss_cold_high
+     - before=1.1663e-05, late=1.1754e-05, last_out=1.214e-07, settle_ns=20.899, step_na=91.695, final_drift_na=-0.014857, lsb_na=91.839
+   * - step
+     - ff_hot_low
+     - before=1.3973e-05, late=1.4083e-05, last_out=1.2436e-07, settle_ns=23.855, step_na=110.04, final_drift_na=0.02922, lsb_na=109.93
+   * - step
+     - tt_passives_wcs_hot_low
+     - before=1.1446e-05, late=1.1535e-05, last_out=1.2763e-07, settle_ns=27.129, step_na=89.907, final_drift_na=0.18692, lsb_na=89.956
+   * - step
+     - sf_cold
+     - before=1.2826e-05, late=1.2927e-05, last_out=1.1862e-07, settle_ns=18.119, step_na=100.91, final_drift_na=-0.0090912, lsb_na=101.02
+   * - step
+     - sf_hot
+     - before=1.2581e-05, late=1.268e-05, last_out=1.2613e-07, settle_ns=25.629, step_na=99.069, final_drift_na=0.29876, lsb_na=98.947
+   * - step
+     - fs_cold
+     - before=1.2821e-05, late=1.2922e-05, last_out=1.2018e-07, settle_ns=19.683, step_na=100.86, final_drift_na=-0.028173, lsb_na=101.02
+   * - step
+     - fs_hot
+     - before=1.258e-05, late=1.2678e-05, last_out=1.2642e-07, settle_ns=25.92, step_na=99.042, final_drift_na=0.50241, lsb_na=98.946
+   * - wake
+     - ss_cold_high
+     - en_edge=9.2608e-06, pre_end=9.5107e-06, boost_end=9.8858e-06, load_edge=1.0261e-05, out_1lsb=1.0359e-05, iref_error_load=1.5682e-07, nodea_error_load=0.00030325, base_error_load=0.00023866, iref_1pct=9.9359e-06, iref_03pct=9.9454e-06, nodea_10mv=9.7744e-06, base_1mv=1.0057e-05, en_us=0.24828, iref_1pct_us=0.9234, iref_03pct_us=0.93286, nodea_10mv_us=0.76185, base_1mv_us=1.0447, load_us=1.2483, settle_us=1.3461, nodea_at_pre=1.3757, base_at_pre=0.54891, pre_end_us=0.4982, nodea_pre_end_mv=-113.92, base_pre_end_mv=-118.79, nodea_at_load=1.4893, base_at_load=0.66746, gate_at_load=2.9741, nodea_load_mv=-0.30331, base_load_mv=-0.2387, cancel_gate_load_mv=9.412 and 12 more
+   * - wake
+     - ff_hot_low
+     - en_edge=9.2608e-06, pre_end=9.5111e-06, boost_end=9.8858e-06, load_edge=1.0261e-05, out_1lsb=1.043e-05, iref_error_load=8.8002e-08, nodea_error_load=2.5042e-05, base_error_load=9.9502e-06, iref_1pct=9.9381e-06, iref_03pct=9.9685e-06, nodea_10mv=9.8276e-06, base_1mv=1.0004e-05, base_01mv=1.0199e-05, en_us=0.24827, iref_1pct_us=0.92557, iref_03pct_us=0.956, nodea_10mv_us=0.81508, base_1mv_us=0.99156, base_01mv_us=1.1868, load_us=1.2483, settle_us=1.4174, nodea_at_pre=0.97706, base_at_pre=0.31728, pre_end_us=0.49858, nodea_pre_end_mv=-125.74, base_pre_end_mv=-113.42, nodea_at_load=1.1028, base_at_load=0.43069, gate_at_load=2.3891, nodea_load_mv=-0.025227 and 14 more
+   * - wake
+     - tt_passives_wcs_hot_low
+     - en_edge=9.2608e-06, pre_end=9.5107e-06, boost_end=9.8858e-06, load_edge=1.0261e-05, out_1lsb=1.0455e-05, iref_error_load=9.2849e-07, nodea_error_load=0.0020166, base_error_load=0.00094792, iref_1pct=9.9541e-06, iref_03pct=9.9651e-06, nodea_10mv=9.9479e-06, base_1mv=1.0192e-05, en_us=0.24828, iref_1pct_us=0.94161, iref_03pct_us=0.95265, nodea_10mv_us=0.9354, base_1mv_us=1.1793, load_us=1.2483, settle_us=1.4426, nodea_at_pre=0.90945, base_at_pre=0.2112, pre_end_us=0.49819, nodea_pre_end_mv=-214.77, base_pre_end_mv=-230.1, nodea_at_load=1.1222, base_at_load=0.44036, gate_at_load=2.2935, nodea_load_mv=-2.0162, base_load_mv=-0.94794, cancel_gate_load_mv=2.3675 and 12 more
+   * - wake
+     - sf_cold
+     - en_edge=9.2608e-06, pre_end=9.5111e-06, boost_end=9.8858e-06, load_edge=1.0261e-05, out_1lsb=1.0344e-05, iref_error_load=1.7346e-07, nodea_error_load=0.00023745, base_error_load=0.00018973, iref_1pct=9.9304e-06, iref_03pct=9.9404e-06, nodea_10mv=9.769e-06, base_1mv=1.003e-05, en_us=0.24828, iref_1pct_us=0.91794, iref_03pct_us=0.92791, nodea_10mv_us=0.75645, base_1mv_us=1.0171, load_us=1.2483, settle_us=1.3319, nodea_at_pre=1.3273, base_at_pre=0.50412, pre_end_us=0.49857, nodea_pre_end_mv=-153.87, base_pre_end_mv=-159.4, nodea_at_load=1.4809, base_at_load=0.66332, gate_at_load=2.1748, nodea_load_mv=-0.23709, base_load_mv=-0.18969, cancel_gate_load_mv=16.679 and 12 more
+   * - wake
+     - sf_hot
+     - en_edge=9.2608e-06, pre_end=9.5109e-06, boost_end=9.8858e-06, load_edge=1.0261e-05, out_1lsb=1.0427e-05, iref_error_load=3.4262e-07, nodea_error_load=0.00020993, base_error_load=2.722e-05, iref_1pct=9.9467e-06, iref_03pct=9.9547e-06, nodea_10mv=9.8325e-06, base_1mv=1.0176e-05, base_01mv=1.0251e-05, en_us=0.24828, iref_1pct_us=0.93422, iref_03pct_us=0.9422, nodea_10mv_us=0.82002, base_1mv_us=1.1633, base_01mv_us=1.2386, load_us=1.2483, settle_us=1.4149, nodea_at_pre=0.93734, base_at_pre=0.25994, pre_end_us=0.49843, nodea_pre_end_mv=-173.55, base_pre_end_mv=-174.78, nodea_at_load=1.1111, base_at_load=0.43469, gate_at_load=2.3431, nodea_load_mv=0.21019 and 14 more
+   * - wake
+     - fs_cold
+     - en_edge=9.2608e-06, pre_end=9.5106e-06, boost_end=9.8858e-06, load_edge=1.0261e-05, out_1lsb=1.0529e-05, iref_error_load=2.0596e-07, nodea_error_load=0.00029168, base_error_load=0.00022836, iref_1pct=9.9307e-06, iref_03pct=9.9399e-06, nodea_10mv=9.7818e-06, base_1mv=1.0048e-05, en_us=0.24828, iref_1pct_us=0.91817, iref_03pct_us=0.92739, nodea_10mv_us=0.76929, base_1mv_us=1.0356, load_us=1.2483, settle_us=1.5169, nodea_at_pre=1.3259, base_at_pre=0.50197, pre_end_us=0.49814, nodea_pre_end_mv=-155.31, base_pre_end_mv=-161.54, nodea_at_load=1.4809, base_at_load=0.66328, gate_at_load=2.1246, nodea_load_mv=-0.29197, base_load_mv=-0.22838, cancel_gate_load_mv=15.655 and 12 more
+   * - wake
+     - fs_hot
+     - en_edge=9.2608e-06, pre_end=9.5109e-06, boost_end=9.8858e-06, load_edge=1.0261e-05, out_1lsb=1.0637e-05, iref_error_load=1.3683e-07, nodea_error_load=6.6478e-05, base_error_load=0.00017901, iref_1pct=9.947e-06, iref_03pct=9.9554e-06, nodea_10mv=9.844e-06, base_1mv=1.0187e-05, en_us=0.24828, iref_1pct_us=0.93447, iref_03pct_us=0.94287, nodea_10mv_us=0.83154, base_1mv_us=1.1749, load_us=1.2483, settle_us=1.6247, nodea_at_pre=0.93432, base_at_pre=0.25704, pre_end_us=0.49837, nodea_pre_end_mv=-176.67, base_pre_end_mv=-177.67, nodea_at_load=1.1111, base_at_load=0.43454, gate_at_load=2.2936, nodea_load_mv=0.066601, base_load_mv=-0.17898, cancel_gate_load_mv=3.4545 and 12 more
+   * - pd
+     - ss_cold_high
+     - ivdd=-1.1892e-09, ivddl=-9.6455e-11, ivdd_na=1.1892, ivddl_na=0.096455, collector_max_v=0.00016112
+   * - pd
+     - ff_hot_low
+     - ivdd=-5.3574e-09, ivddl=-1.1696e-07, ivdd_na=5.3574, ivddl_na=116.96, collector_max_v=0.00090502
+   * - pd
+     - tt_passives_wcs_hot_low
+     - ivdd=-2.8988e-09, ivddl=-1.5827e-08, ivdd_na=2.8988, ivddl_na=15.827, collector_max_v=0.00020228
+   * - pd
+     - sf_cold
+     - ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.89365e-06, timestep = 6.25e-19: trouble with node "xdut.xcore.xmon.top", tran simulation(s) aborted and 1 more; see build/crossings/runs/spec/pd/sf_cold/run.log
+   * - pd
+     - sf_hot
+     - ivdd=-3.0194e-09, ivddl=-2.8443e-08, ivdd_na=3.0194, ivddl_na=28.443, collector_max_v=0.00016776
+   * - pd
+     - fs_cold
+     - ivdd=-1.1112e-09, ivddl=-3.7765e-10, ivdd_na=1.1112, ivddl_na=0.37765, collector_max_v=0.00016527
+   * - pd
+     - fs_hot
+     - ivdd=-2.9265e-09, ivddl=-1.6134e-08, ivdd_na=2.9265, ivddl_na=16.134, collector_max_v=0.00042686
+   * - vdd_monitor
+     - ss_cold_high
+     - t_up=0.00067911, t_down=0.0014111, t_trip_up=0.00067209, t_trip_down=0.0014111, vdd_trip_up=2.4195, vdd_trip_down=2.3001, vdd_up=2.4448, vdd_down=2.3001, ivdd_valid=-1.3015e-06, ivddl_valid=-2.6303e-12, filter_us=7.0149, ivdd_ua=1.3015, ivddl_na=0.0026303
+   * - vdd_monitor
+     - ff_hot_low
+     - t_up=0.00089874, t_down=0.0011843, t_trip_up=0.00089609, t_trip_down=0.0011843, vdd_trip_up=2.4194, vdd_trip_down=2.3374, vdd_up=2.4266, vdd_down=2.3374, ivdd_valid=-2.1985e-06, ivddl_valid=-1.4386e-09, filter_us=2.654, ivdd_ua=2.1985, ivddl_na=1.4386
+   * - vdd_monitor
+     - tt_passives_wcs_hot_low
+     - t_up=0.00090763, t_down=0.0011837, t_trip_up=0.00090228, t_trip_down=0.0011837, vdd_trip_up=2.4362, vdd_trip_down=2.339, vdd_up=2.4506, vdd_down=2.339, ivdd_valid=-1.3174e-06, ivddl_valid=-2.4254e-10, filter_us=5.3462, ivdd_ua=1.3174, ivddl_na=0.24254
+   * - vdd_monitor
+     - sf_cold
+     - t_up=0.00089662, t_down=0.001197, t_trip_up=0.0008914, t_trip_down=0.001197, vdd_trip_up=2.4068, vdd_trip_down=2.3031, vdd_up=2.4209, vdd_down=2.3031, ivdd_valid=-1.058e-06, ivddl_valid=-1.4766e-11, filter_us=5.2235, ivdd_ua=1.058, ivddl_na=0.014766
+   * - vdd_monitor
+     - sf_hot
+     - t_up=0.00090146, t_down=0.0011864, t_trip_up=0.0008974, t_trip_down=0.0011864, vdd_trip_up=2.423, vdd_trip_down=2.3317, vdd_up=2.4339, vdd_down=2.3317, ivdd_valid=-1.6466e-06, ivddl_valid=-9.9053e-11, filter_us=4.0586, ivdd_ua=1.6466, ivddl_na=0.099053
+   * - vdd_monitor
+     - fs_cold
+     - t_up=0.00089545, t_down=0.0011967, t_trip_up=0.0008906, t_trip_down=0.0011967, vdd_trip_up=2.4046, vdd_trip_down=2.304, vdd_up=2.4177, vdd_down=2.304, ivdd_valid=-1.0612e-06, ivddl_valid=-6.0312e-12, filter_us=4.8482, ivdd_ua=1.0612, ivddl_na=0.0060312
+   * - vdd_monitor
+     - fs_hot
+     - t_up=0.00090069, t_down=0.0011858, t_trip_up=0.00089692, t_trip_down=0.0011858, vdd_trip_up=2.4217, vdd_trip_down=2.3335, vdd_up=2.4319, vdd_down=2.3335, ivdd_valid=-1.6503e-06, ivddl_valid=-5.2446e-10, filter_us=3.7681, ivdd_ua=1.6503, ivddl_na=0.52446
+
+Runs that printed no figures: none.
+
+Rows, each at its worst crossing:
+
+- row unary, met on the schematic: 0.2108478 % (at most 1) at tt_passives_wcs_hot_low; 7 values from 0.0042174 to 0.21085
+- row wake, met on the schematic: 1.62473 us (at most 2) at fs_hot; 7 values from 1.3319 to 1.6247
+- row step, met on the schematic: 27.1292 ns (at most 100) at tt_passives_wcs_hot_low; 7 values from 18.119 to 27.129
+- row pd_current, not measured: 1 of 7 runs gave no value: at sf_cold, ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.89365e-06, timestep = 6.25e-19: trouble with node "xdut.xcore.xmon.top", tran simulation(s) aborted and 1 more; see build/crossings/runs/spec/pd/sf_cold/run.log
+- row vi_loop_pm, met on the schematic: 56.12439 deg (at least 45) at ff_hot_low; 7 values from 56.124 to 63.961
+- row mirror_loop_pm, met on the schematic: 50.9618 deg (at least 45) at ff_hot_low; 7 values from 50.962 to 57.417
+- row dump_loop_pm, met on the schematic: 110.6638 deg (at least 45) at ff_hot_low; 17 values from 110.66 to 132.13
+- row vdd_monitor_trip, met on the schematic: 2.450597 V (at least 2.2, at most 2.65) at tt_passives_wcs_hot_low; 7 values from 2.4177 to 2.4506
+
 Run of 2026-12-24 at commit ebccdb8 (failed)
 --------------------------------------------
 

@@ -714,3 +714,16 @@ the step sequence). Fix: the option moved from the shared co-simulation
 include into the benches that keep it (function, wake, wake_cases, vref_zero
 and the monitor ramps); ``supply_ramp`` runs with the tolerance of 1 that
 ngspice sets with XSPICE devices present.
+
+Power-down bench at the sf, -40 C crossing
+------------------------------------------
+
+``make crossings`` at dfb388a (cells and benches of 9469d4a): the power-down
+bench stopped at sf, -40 C, 2.7 V with "timestep too small" at the monitor's
+divider top 4.9 us into its VDD ramp; the other 55 crossing runs printed their
+figures. The cause is the same collapse of the step early in a VDD ramp as in
+the start-up, rail-order and supply-ramp benches, here on the monitor's
+divider. The same folder run again with ``trtol=1`` reads
+1.110 nA from VDD and 0.494 nA from VDDL. Not fixed: the bench keeps the
+default tolerance, and the crossing stays unmeasured in ``signoff/pending``
+until the bench is changed and run again at every corner.
