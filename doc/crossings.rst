@@ -9,6 +9,32 @@ worst-case resistors, capacitors and bipolars at 85 C and 2.7 V; sf and fs at
 with the extracted npn array, with no mismatch. Each run is recorded below,
 failures too; the first run of a commit that later failed is kept.
 
+Whole macro on the 100 us supply ramp
+-------------------------------------
+
+``make ramp-100us`` runs the supply ramp bench (the whole macro with the
+sequencer co-simulated, PD low, clock and reset valid, VREF ramped with VDD)
+with a 100 us ramp at tt, slow and fast, schematic cells with the extracted
+array, and prints VDD when READY rises.
+
+Run of 2026-12-25, started on 9469d4a's cells and benches: the three runs
+were stopped (SIGSTOP) for the 38 minutes of that commit's clean-clone CI run
+and shared the machine with ``make bench-times`` and ``make crossings``
+otherwise. READY rose at VDD = 2.620 V at tt (20.6 us before the ramp reached
+3.3 V) and at 2.570 V at fast (28.6 us before it reached 3.6 V), above the
+monitor's trip (2.43 V on its own 1 ms ramp) and the specification's 2.2 V.
+At slow the run printed READY at VDD = 2.683 V (0.61 us before the ramp
+reached 2.7 V), but ngspice also printed "Error: time reversal
+(5.501058e-05->5.501057828e-05) in Icarus Shim VPI!" 55.0 us into the ramp,
+from the co-simulation's time hand-over to Icarus, so signoff voids that run
+and the make target ends with exit 2 (``ramp_100us_slow`` in
+``signoff/pending``). The slow run was not run again. The tt and fast runs
+took about 54 and 44 minutes of CPU.
+
+A first run, on 2d143ba with the bench's default time-out of 30 minutes,
+was stopped after 25 minutes, before any figure, because the time-out would
+have ended it; the supply ramp bench has had a 180-minute time-out since.
+
 Run of 2026-12-25 at commit dfb388a (failed)
 --------------------------------------------
 

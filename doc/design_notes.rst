@@ -727,3 +727,15 @@ divider. The same folder run again with ``trtol=1`` reads
 1.110 nA from VDD and 0.494 nA from VDDL. Not fixed: the bench keeps the
 default tolerance, and the crossing stays unmeasured in ``signoff/pending``
 until the bench is changed and run again at every corner.
+
+Whole macro on the 100 us ramp at slow
+--------------------------------------
+
+``make ramp-100us`` (cells and benches of 9469d4a): the slow run printed READY
+at VDD = 2.683 V, but ngspice also printed "Error: time reversal
+(5.501058e-05->5.501057828e-05) in Icarus Shim VPI!" 55.0 us into the ramp:
+the co-simulated sequencer's time (5.501058080e-05 s) was a quarter of a
+femtosecond ahead of the analog time point that followed. Signoff voids a run
+with any error, so the row has no figure at slow on this ramp. Not fixed and
+not run again (``ramp_100us_slow`` in ``signoff/pending``); tt and fast met
+(2.620 and 2.570 V).
