@@ -734,8 +734,8 @@ Whole macro on the 100 us ramp at slow
 ``make ramp-100us`` (cells and benches of 9469d4a): the slow run printed READY
 at VDD = 2.683 V, but ngspice also printed "Error: time reversal
 (5.501058e-05->5.501057828e-05) in Icarus Shim VPI!" 55.0 us into the ramp:
-the co-simulated sequencer's time (5.501058080e-05 s) was a quarter of a
-femtosecond ahead of the analog time point that followed. Signoff voids a run
+the co-simulated sequencer's time (5.501058080e-05 s) was about 2.5 ps
+ahead of the analog time point that followed. Signoff voids a run
 with any error, so the row has no figure at slow on this ramp. Not fixed and
 not run again (``ramp_100us_slow`` in ``signoff/pending``); tt and fast met
 (2.620 and 2.570 V).
