@@ -2,11 +2,7 @@ zarva-ladder function: ascending code pattern through the sequencer
 .include include/supplies_ramp.spi
 .include include/macro.spi
 .include include/ctrl_cosim.spi
-* STEP ESTIMATE
-* xtrtol keeps ngspice's default truncation tolerance of 7 with the sequencer
-* co-simulated, which took the wake bench at tt from 2,660 to 1,880 time steps with
-* the settling time 0.5 ns apart. Every digital event is still a breakpoint.
-.option xtrtol=7
+.include include/step_estimate.spi
 .include include/clock.spi
 .param clock_start = 7.51u
 .include include/reset_released.spi

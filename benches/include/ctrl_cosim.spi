@@ -1,7 +1,7 @@
 * SEQUENCER MODELS
 * Every XSPICE delay is set here, because the bridges and d_cosim default to 1 ns.
 * ngspice cuts the truncation tolerance to 1 whenever XSPICE devices are present;
-* the benches that need no such cut set xtrtol=7 themselves.
+* the benches that need no such cut include step_estimate.spi.
 .model ctrl_adc adc_bridge in_low={vddl/2} in_high={vddl/2} rise_delay=10p fall_delay=10p
 .model ctrl_dac dac_bridge out_low=0 out_high={vddl} out_undef={vddl/2} input_load=1f
 + t_rise=100p t_fall=100p

@@ -1,9 +1,5 @@
 .include ctrl_cosim.spi
-* STEP ESTIMATE
-* xtrtol keeps ngspice's default truncation tolerance of 7 with the sequencer
-* co-simulated, which took the wake bench at tt from 2,660 to 1,880 time steps with
-* the settling time 0.5 ns apart. Every digital event is still a breakpoint.
-.option xtrtol=7
+.include step_estimate.spi
 .include clock.spi
 .param clock_start = 10n
 .include reset_released.spi
