@@ -739,3 +739,14 @@ ahead of the analog time point that followed. Signoff voids a run
 with any error, so the row has no figure at slow on this ramp. Not fixed and
 not run again (``ramp_100us_slow`` in ``signoff/pending``); tt and fast met
 (2.620 and 2.570 V).
+
+Datasheet from the CI run
+-------------------------
+
+``make datasheet`` on the clean-clone CI run of 9469d4a stopped with "values.csv
+holds row dump_loop_pm at tt twice". Cause: the dump-loop bench prints its
+phase margin at codes 0, 128 and 255, so the row has up to three values at one
+place, which the script took as a garbled file. Fix: the script keeps the
+row's worst value against its one-sided limit (the smallest over a min, the
+largest under a max), and still fails for a row with limits on both sides;
+tests take unequal values in both orders.

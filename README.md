@@ -4,7 +4,7 @@ zarva-ladder is an 8-bit programmable reference current for the battery-charger 
 
 A two-stage op-amp forces the 1.2 V reference across a 375 kohm rppd resistor through an hv NMOS, and a cascoded hv PMOS mirror turns the 3.2 uA around into node A. An npn13G2 mirror with one emitter-follower beta helper copies it into a 3+5 segmented array of unit npn devices (seven unary segments of 32 units, binary bits of 1 to 16 units, K = 10 separately written npn13G2 per unit). A replica of the helper at a quarter of its emitter current, whose base current is mirrored four times into node A, cancels the helper's base current. Every collector sits near 0.4 V under an hv NMOS cascode. Each segment is steered by an hv NMOS pair to IOUT or to DUMP, which a unity-gain buffer holds at the IOUT voltage. A SystemVerilog sequencer holds every segment on DUMP until the supply is valid and the reference regulates, then loads the code through the thermometer decode.
 
-The supply monitor needs no VREF: a bandgap comparator on a divider of VDD trips at about 2.42 V rising and 2.31 to 2.33 V falling, and a power-good filter in the VDD domain (an RC, 2.7 to 7 us after the trip) makes VDD_OK. A bias-ready detector reports that the reference current exceeds a VREF-free start-bias current and that the op-amp's output stage is off its upper rail. The sequencer waits in WAKE for both, restarts WAKE (with its precharge) while either is missing, and drops READY and returns to WAKE when either falls in RUN. At wake-up a start bias that needs no loop current biases the op-amp during the first five clock periods (BOOST) and then falls to a trickle, and during the first two (PRE) a source follower pulls node A up to a two-VBE replica level that errs low. The npn array is drawn by a script as a common-centroid matrix with a dummy ring, and every bench simulates its extracted netlist.
+The supply monitor needs no VREF: a bandgap comparator on a divider of VDD trips at 2.416 to 2.421 V rising and 2.306 to 2.334 V falling, and a power-good filter in the VDD domain (an RC, 2.7 to 7.0 us after the trip) makes VDD_OK (the `vdd_monitor` bench on a 1 ms ramp at tt, slow and fast, schematic cells, clean-clone CI run of 9469d4a). A bias-ready detector reports that the reference current exceeds a VREF-free start-bias current and that the op-amp's output stage is off its upper rail. The sequencer waits in WAKE for both, restarts WAKE (with its precharge) while either is missing, and drops READY and returns to WAKE when either falls in RUN. At wake-up a start bias that needs no loop current biases the op-amp during the first five clock periods (BOOST) and then falls to a trickle, and during the first two (PRE) a source follower pulls node A up to a two-VBE replica level that errs low. The npn array is drawn by a script as a common-centroid matrix with a dummy ring, and every bench simulates its extracted netlist.
 
 ```
 VREF -> vi_opamp -> MN -> rppd 375k          3.2 uA = VREF / R
@@ -85,7 +85,7 @@ The datasheet (`doc/datasheet.rst`) and the model record (`doc/model_record.rst`
 
 PD high or RST_N low clears the sequencer at once: every segment returns to DUMP, READY falls and the analog core powers down. When both are released, EN rises on the second clock edge and WAKE begins. The code loads, and READY rises, on the edge that ends eight WAKE periods (1.25 us after the release) if VDD_OK and BIAS_OK, each through its own two-flop synchroniser, are both high; otherwise WAKE starts again, precharge included, every eight periods. Either falling in RUN drops READY and returns to WAKE. RST_N does not reach the power-good filter, which lives in the VDD domain, so a reset pulse in RUN costs one ordinary wake-up, and PD need not be held during a supply ramp. With VREF at 0 READY never rises.
 
-The supply monitor reports VDD valid 2.7 to 7 us after VDD passes about 2.42 V (the `vdd_monitor` bench on a 1 ms ramp), and invalid below about 2.31 to 2.33 V. A collapse of VDD to about 1 V within 0.1 us in RUN can leave VDD_OK high, because the comparator's bipolars stop before its output falls; bias ready falls then, so READY does too (design review, P2). RST_N must be held low while VDDL comes up, or the sequencer starts from an unknown state.
+The supply monitor reports VDD valid 2.7 to 7.0 us after VDD passes 2.416 to 2.421 V, and invalid below 2.306 to 2.334 V (the `vdd_monitor` bench on a 1 ms ramp at tt, slow and fast, schematic cells, clean-clone CI run of 9469d4a). A collapse of VDD to about 1 V within 0.1 us in RUN can leave VDD_OK high, because the comparator's bipolars stop before its output falls; bias ready falls then, so READY does too (design review, P2). RST_N must be held low while VDDL comes up, or the sequencer starts from an unknown state.
 
 ## Use
 
