@@ -41,7 +41,7 @@ save v(vdd) v(vddl) v(xdut.nodea) v(xdut.base)
 + v(xdut.xcore.c_ref) v(xdut.xcore.c_s0) v(xdut.xcore.c_s1) v(xdut.xcore.c_s2) v(xdut.xcore.c_s3)
 + v(xdut.xcore.c_s4) v(xdut.xcore.c_s5) v(xdut.xcore.c_s6) v(xdut.xcore.c_b0) v(xdut.xcore.c_b1)
 + v(xdut.xcore.c_b2) v(xdut.xcore.c_b3) v(xdut.xcore.c_b4)
-+ v(xdut.xcore.xbc.rbase) v(xdut.xcore.xbc.remit)
++ v(xdut.xcore.xbc.rcol) v(xdut.xcore.xbc.rbase) v(xdut.xcore.xbc.remit)
 + v(xdut.xcore.xpre.helper) v(xdut.xcore.xpre.unit)
 + v(xdut.xcore.xmon.k1) v(xdut.xcore.xmon.k2) v(xdut.xcore.xmon.xd) v(xdut.xcore.xmon.e)
 + v(xdut.xcore.xmon.e2)
@@ -68,7 +68,7 @@ let helper_vce_v = vecmax(on * (v(vddl) - v(xdut.base)) + (1 - on) * off_v)
 
 let vbe = v(xdut.xcore.xbc.rbase) - v(xdut.xcore.xbc.remit)
 let on = vbe gt 0.5
-let replica_vce_v = vecmax(on * (v(vdd) - v(xdut.xcore.xbc.remit)) + (1 - on) * off_v)
+let replica_vce_v = vecmax(on * (v(xdut.xcore.xbc.rcol) - v(xdut.xcore.xbc.remit)) + (1 - on) * off_v)
 
 * The precharge replicas are diode-connected, so their VCE is their VBE.
 let vbe = v(xdut.xcore.xpre.helper) - v(xdut.xcore.xpre.unit)
@@ -94,4 +94,31 @@ foreach part helper_vce_v replica_vce_v precharge_helper_vce_v precharge_unit_vc
 end
 print array_vce_v helper_vce_v replica_vce_v precharge_helper_vce_v precharge_unit_vce_v
 print monitor_q1_vce_v monitor_q2_vce_v vce_max_v
+
+* VCB IN RUN
+* At the last point, code 200 after the second wake-up, where every device carries
+* its working current. The precharge replicas are diode-connected.
+let last = length(v(vdd)) - 1
+let vcb = v(xdut.xcore.c_ref) - v(xdut.base)
+let vcb_run_max_v = vcb[last]
+foreach group c_s0 c_s1 c_s2 c_s3 c_s4 c_s5 c_s6 c_b0 c_b1 c_b2 c_b3 c_b4
+  let vcb = v(xdut.xcore.$group) - v(xdut.base)
+  if vcb[last] > vcb_run_max_v
+    let vcb_run_max_v = vcb[last]
+  end
+end
+let vcb = v(vddl) - v(xdut.nodea)
+let helper_vcb_run_v = vcb[last]
+let vcb = v(xdut.xcore.xbc.rcol) - v(xdut.xcore.xbc.rbase)
+let replica_vcb_run_v = vcb[last]
+let vcb = v(xdut.xcore.xmon.k1) - v(xdut.xcore.xmon.xd)
+let monitor_q1_vcb_run_v = vcb[last]
+let vcb = v(xdut.xcore.xmon.k2) - v(xdut.xcore.xmon.xd)
+let monitor_q2_vcb_run_v = vcb[last]
+foreach part helper_vcb_run_v replica_vcb_run_v monitor_q1_vcb_run_v monitor_q2_vcb_run_v
+  if $part > vcb_run_max_v
+    let vcb_run_max_v = $part
+  end
+end
+print helper_vcb_run_v replica_vcb_run_v monitor_q1_vcb_run_v monitor_q2_vcb_run_v vcb_run_max_v
 .endc

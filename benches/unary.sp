@@ -58,8 +58,8 @@ let unary_error_max_pct = vecmax(error_pct)
 let mirror_ratio_error_pct = 100 * abs(i(VAVI) / reference - 1)
 let helper_vcb_v = v(vddl) - v(nodea)
 let helper_ib_na = i(VAMIR) * 1e9
-let replica_vcb_v = v(vdd) - v(xdut.xbc.rbase)
-let replica_vce_v = v(vdd) - v(xdut.xbc.remit)
+let replica_vcb_v = v(xdut.xbc.rcol) - v(xdut.xbc.rbase)
+let replica_vce_v = v(xdut.xbc.rcol) - v(xdut.xbc.remit)
 let iref_ua = reference * 1e6
 let iout_ua = i(VLOAD) * 1e6
 print unary_error_max_pct mirror_ratio_error_pct helper_vcb_v helper_ib_na

@@ -24,7 +24,7 @@ VPD pd_source 0 PWL(0 {vddl} 9.012u {vddl} 9.013u 0)
 RPD pd_source pd 1k
 
 .control
-save i(VLOAD) i(VRSS) v(en_q) v(pre_q) v(boost_q) v(s0_q) v(xdut.xcore.vcas) v(xdut.nodea) v(xdut.base) v(xdut.xcore.xbc.rbase)
+save i(VLOAD) i(VRSS) v(en_q) v(pre_q) v(boost_q) v(s0_q) v(xdut.xcore.vcas) v(xdut.nodea) v(xdut.base) v(xdut.xcore.xbc.gate)
 + v(xdut.xcore.c_ref) v(xdut.xcore.c_s0) v(xdut.xcore.c_b0)
 tran 5n 12u 0 20n uic
 let release = 9.0125u
@@ -36,7 +36,7 @@ wrdata wake_curve.txt i(VLOAD) i(VRSS)
 let iref = i(VRSS)
 let nodea = v(xdut.nodea)
 let base = v(xdut.base)
-let gate = v(xdut.xcore.xbc.rbase)
+let gate = v(xdut.xcore.xbc.gate)
 let iout_final = iout[last]
 let iref_final = iref[last]
 let nodea_final_v = nodea[last]
@@ -143,7 +143,7 @@ end
 if load_edge > 0
   meas tran nodea_at_load find v(xdut.nodea) at=load_edge
   meas tran base_at_load find v(xdut.base) at=load_edge
-  meas tran gate_at_load find v(xdut.xcore.xbc.rbase) at=load_edge
+  meas tran gate_at_load find v(xdut.xcore.xbc.gate) at=load_edge
   let nodea_load_mv = (nodea_at_load - nodea_final_v) * 1000
   let base_load_mv = (base_at_load - base_final_v) * 1000
   let cancel_gate_load_mv = (gate_at_load - gate[last]) * 1000

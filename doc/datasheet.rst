@@ -13,8 +13,9 @@ An npn13G2 mirror, whose bases are driven by one emitter-follower beta
 helper, copies it into a 3+5 segmented array: seven unary segments of 32
 units and binary bits of 1, 2, 4, 8 and 16 units, with ten separately
 written npn13G2 in every unit. A replica of the helper cancels its base
-current at node A. Every collector sits near 0.4 V under an hv NMOS cascode,
-and each segment is steered by an hv NMOS pair to IOUT or to DUMP, which a
+current at node A, with its collector under an hv NMOS cascode of its own.
+Every collector of the array sits near 0.4 V under an hv NMOS cascode, and
+each segment is steered by an hv NMOS pair to IOUT or to DUMP, which a
 unity-gain buffer holds at the IOUT voltage. The sequencer keeps every
 segment on DUMP until the bias has started, then loads the code through the
 thermometer decode.

@@ -750,3 +750,88 @@ place, which the script took as a garbled file. Fix: the script keeps the
 row's worst value against its one-sided limit (the smallest over a min, the
 largest under a max), and still fails for a row with limits on both sides;
 tests take unequal values in both orders.
+
+Base-current replica conducting with the supply across it
+---------------------------------------------------------
+
+The ``npn_vce`` bench prints the largest VCE of every npn13G2 while its VBE
+is above 0.5 V, through a wake-up from the unpowered state, a power-down and a
+second wake-up at code 200. On commit 73027dd it failed at the replica of
+``base_cancel``: 2.860 V at tt, 2.661 V at slow and 3.186 V at fast
+(``signoff sim``, one run at each corner), against the npn13G2 card's vce_max
+of 1.6 V. Every other npn13G2 stayed at or under 1.32 V. Cause: the replica's
+collector was on VDD. In power-down its base was clamped to VSS and its
+emitter left low. At EN the PMOS diode lifted the base within a few
+nanoseconds, and the replica charged its own emitter with nearly the whole
+supply across it for 4 to 5 ns. In RUN its VCB was 0.31 to 0.64 V.
+
+A cascode whose gate is the replica's own base was ruled out by a DC sweep of
+one npn13G2 at 4.8 uA at each corner. VCB would be minus the cascode's VGS,
+-0.49 to -0.72 V for a 40/0.5 um device, and at fast the base current rises
+from 4.7 nA at -0.4 V to 5.8 nA at -0.5 V and 18 nA at -0.6 V.
+
+Fix: the collector sits under an hv NMOS cascode whose gate is the mirror's
+diode node, and the base hangs one diode-connected hv NMOS below that node, so
+the collector never rises more than that diode's drop above the base. Base and
+collector rest at VSS in power-down. In a bench of the cell alone (helper bias
+ramped in over 300 ns, node A held), a 40/0.5 um cascode over a 2/1 um diode
+gave VCB of -0.03 to -0.04 V but left the copy into node A 14, 10 and 30 %
+above final 1 us after EN (tt, slow, fast), against 4, 3 and 13 % before. The
+built 10/0.5 and 1/1 um keep the gate's capacitance near the old one: 6, 3
+and 19 %, at VCB of -0.06 to -0.08 V. The replica's VCE while conducting is
+1.030, 0.867 and 0.951 V (the ``npn_vce`` deck alone on the sign-off's netlists
+at each corner, schematic cells with the extracted array).
+
+With VCB near zero the replica's base current no longer falls with avalanche,
+so the copy into node A at slow rose from 21.1 to 25.0 nA (cell alone), nearer
+the helper's. ``signoff sim`` at each corner before the precharge change below:
+``unary`` 0.145, 0.073 and 0.164 % (0.114, 0.050 and 0.164 % in the clean-clone
+CI run of 9469d4a) and 0.167 % at slow, 85 C (0.186 %); ``wake`` 1.343, 1.529
+and 1.336 us (1.344, 1.56 and 1.337 us); ``active`` 106.7 uA at tt. The
+operating point of the whole core (the step deck, op alone) at 45 places, five
+processes by 2.7, 3.3 and 3.6 V by -40, 27 and 85 C, converged at 42 places
+with the old cell and at 42 with the new one, failing at different places.
+
+An independent reading of the cell found no fault that breaks a row. XMS
+keeps only 0.18 V over its knee at slow, where the replica's current falls
+3.7 % under XMS's saturated value; the cell's comment on the cascode's ratios
+was corrected from its figures.
+
+Mismatch operating points after the replica change
+--------------------------------------------------
+
+The first ``make signoff`` with the new replica (working tree, not committed)
+ended SIGNOFF FAIL for ``zarva_ladder`` on two counts.
+
+- Two of the 80 dnl mismatch samples gave no value (85 C, samples 16 and 38):
+  dynamic and true gmin stepping stopped on "singular matrix", source stepping
+  failed, and the transient operating point stopped on the monitor's
+  comparator bipolar ``xmon.xq1a``. The added devices redraw every later
+  device's mismatch, so the samples were new ones. Each attempt below ran all
+  83 dnl runs again from that run's folders, and each failure was at 85 C.
+
+  - a 10 Gohm shunt: samples 16 and 38 converge, 25 and 29 fail;
+  - the sparse solver: 14, 22 and 27 fail;
+  - the precharge replica stack held at VSS outside PRE (its top rested on
+    leakage with nothing feeding it): 20 fails;
+  - that pull-down with a 10 Gohm shunt: 5 fails;
+  - that pull-down and a second one on the monitor's divider top: three fail,
+    tt among them;
+  - that pull-down with the sparse solver and one two-point DC sweep in place
+    of the two operating points: gmin stepping failed in two runs, which were
+    stopped;
+  - that pull-down with the sparse solver: all 83 converge, none needing more
+    than dynamic gmin stepping, with figures equal to KLU's to 1e-6 LSB at tt.
+
+  The pull-down and the sparse solver in the dnl deck are kept. The sparse
+  solver costs 72 s of CPU against KLU's 49 s at tt (one run each, alone). An
+  independent reading of the pull-down found that node A ends PRE 73 mV lower
+  at slow in a bench of the cell with the start bias; in the whole core the
+  wake bench at slow reads 1.530 us against 1.529 us without it, and the node-A
+  error at the end of PRE -265 against -251 mV. The operating point still rests
+  on the solver at the margin, and other draws may fail.
+
+- ``npn_vce`` at slow stopped 1.33 us into its supply ramp with "timestep too
+  small" on the monitor's bipolar ``xq2a``. The deck had been given a 20 ns
+  step bound after runs at tt with 10 and 20 ns had read the same figures; it
+  is back at 10 ns, with which it had run at every corner.

@@ -21,10 +21,14 @@ their entry in ``signoff/pending``.
        1.6 V; avalanche reverses the helper's base current into node A and
        puts every segment 4 to 12 % high.
      - blocks unary, function_typical
-     - Helper collector on VDDL (``npn_mirror``); no npn that carries current
-       sees more than 0.5 V of VCB.
-     - ``unary`` at all corners (``helper_vcb_v``, ``helper_ib_na``),
-       ``function`` at tt, ``drift``
+     - Helper collector on VDDL (``npn_mirror``), and the base-current
+       replica's collector under a cascode gated one diode above its base
+       (``base_cancel``). In RUN no npn sees more than 0.5 V of VCB, and
+       through a wake-up from the unpowered state, a power-down and a second
+       wake-up none conducts at more than 1.6 V of VCE.
+     - ``unary`` at all corners (``helper_vcb_v``, ``helper_ib_na``,
+       ``replica_vcb_v``), ``npn_vce`` at all corners (``vce_max_v``,
+       ``vcb_run_max_v``), ``function`` at tt, ``drift``
    * - R2
      - Node A precharged from VDDL lands 0.36 V low at slow and 0.29 V high
        at fast; the registers add 1.6 us before the analog chain settles.
@@ -626,3 +630,22 @@ findings.
      - None.
      - ``vdd_monitor`` (trip 2.4171 V at tt against 2.4171 V before, one run
        of the bench alone), ``wake``
+
+Reading of the replica's collector cascode
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P13
+     - Replica collector on VDD: 3.19 V of VCE after EN rises.
+     - breaks npn rating
+     - Cascode one NMOS diode above the base; precharge stack at VSS outside
+       PRE. Two independent readings found only slim margins.
+     - ``npn_vce``, ``dnl``, every corner

@@ -2,7 +2,7 @@
 
 zarva-ladder is an 8-bit programmable reference current for the battery-charger section of a power-management chip on IHP SG13G2. It sinks 0 to 25.5 uA into a diode-connected load in 100 nA steps, from a 2.7 to 3.6 V analog rail and a 1.2 V logic rail, over -40 to 85 C. It is a hard macro with a power-down state and a sequenced wake-up, and it replaces the off-chip resistor, trimmed mirror and pin that each charger threshold used to need.
 
-A two-stage op-amp forces the 1.2 V reference across a 375 kohm rppd resistor through an hv NMOS, and a cascoded hv PMOS mirror turns the 3.2 uA around into node A. An npn13G2 mirror with one emitter-follower beta helper copies it into a 3+5 segmented array of unit npn devices (seven unary segments of 32 units, binary bits of 1 to 16 units, K = 10 separately written npn13G2 per unit). A replica of the helper at a quarter of its emitter current, whose base current is mirrored four times into node A, cancels the helper's base current. Every collector sits near 0.4 V under an hv NMOS cascode. Each segment is steered by an hv NMOS pair to IOUT or to DUMP, which a unity-gain buffer holds at the IOUT voltage. A SystemVerilog sequencer holds every segment on DUMP until the supply is valid and the reference regulates, then loads the code through the thermometer decode.
+A two-stage op-amp forces the 1.2 V reference across a 375 kohm rppd resistor through an hv NMOS, and a cascoded hv PMOS mirror turns the 3.2 uA around into node A. An npn13G2 mirror with one emitter-follower beta helper copies it into a 3+5 segmented array of unit npn devices (seven unary segments of 32 units, binary bits of 1 to 16 units, K = 10 separately written npn13G2 per unit). A replica of the helper at a quarter of its emitter current, whose base current is mirrored four times into node A, cancels the helper's base current; its collector sits under an hv NMOS cascode whose gate is one diode above its base, so it never has the supply across it. Every collector of the array sits near 0.4 V under an hv NMOS cascode. Each segment is steered by an hv NMOS pair to IOUT or to DUMP, which a unity-gain buffer holds at the IOUT voltage. A SystemVerilog sequencer holds every segment on DUMP until the supply is valid and the reference regulates, then loads the code through the thermometer decode.
 
 The supply monitor needs no VREF: a bandgap comparator on a divider of VDD trips at 2.416 to 2.421 V rising and 2.306 to 2.334 V falling, and a power-good filter in the VDD domain (an RC, 2.7 to 7.0 us after the trip) makes VDD_OK (the `vdd_monitor` bench on a 1 ms ramp at tt, slow and fast, schematic cells, clean-clone CI run of 9469d4a). A bias-ready detector reports that the reference current exceeds a VREF-free start-bias current and that the op-amp's output stage is off its upper rail. The sequencer waits in WAKE for both, restarts WAKE (with its precharge) while either is missing, and drops READY and returns to WAKE when either falls in RUN. At wake-up a start bias that needs no loop current biases the op-amp during the first five clock periods (BOOST) and then falls to a trickle, and during the first two (PRE) a source follower pulls node A up to a two-VBE replica level that errs low. The npn array is drawn by a script as a common-centroid matrix with a dummy ring, and every bench simulates its extracted netlist.
 
