@@ -103,11 +103,7 @@ CHARACTERISTICS = (
     Characteristic("Smallest code step, mismatch", "each fixed-seed mismatch sample", "dnl.step_min_na", "nA",
                    samples=True),
     Characteristic("Unary segment error, systematic", "largest of S0 to S6 against the reference current, "
-                   "nominal netlists, untrimmed", "unary.unary_error_max_pct", "%"),
-    Characteristic("Unary segment error, mismatch sigma", f"every segment of {model.DRAWS:,} draws",
-                   "model.unary_sigma_pct", "%", MODEL),
-    Characteristic("Parts with every unary segment within 1 %", f"{model.DRAWS:,} draws", "model.unary_within_1pct_pct",
-                   "%", MODEL),
+                   "nominal netlists without mismatch, untrimmed", "unary.unary_error_max_pct", "%"),
     Characteristic("Monotonic yield", f"{model.DRAWS:,} draws", "model.monotonic_yield_pct", "%", MODEL),
     Characteristic("INL, model against transistors", "largest difference over every code, endpoint-fitted",
                    "model.inl_error_max_lsb", "LSB", MODEL),

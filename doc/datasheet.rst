@@ -130,10 +130,14 @@ of:
   seed.
 
 The unary row is the systematic figure, from the unary bench on nominal
-netlists. Its mismatch part comes from the model, as the sigma of a
-segment's error over the draws and as the share of parts whose every
-segment is within 1 % of the reference current. A row that the run did not
-measure is printed with its source and no value.
+netlists, where the 1 % of the specification holds at the corners. With
+mismatch, most parts have a unary segment more than 1 % from the reference
+current, because the reference path's mismatch (the 1:1 PMOS mirror and the
+op-amp's offset) is common to every segment and to full scale. That common
+part moves neither DNL nor monotonicity. The model draws the npn array's
+mismatch alone, so the datasheet gives no mismatch figure for the unary
+error. A row that the run did not measure is printed with its source and no
+value.
 
 .. include:: datasheet_table.rst
 

@@ -386,10 +386,12 @@ files.
      - The unary row is a corner row on nominal netlists; a real part's
        segment is often more than 1 % from the reference before any trim.
      - degrades the datasheet's truth
-     - The row stays; the model prints the mismatch part (sigma of a segment
-       against the reference, and the share of parts whose every segment is
-       within 1 %), and the datasheet gives both.
-     - ``model`` (``unary_sigma_pct``, ``unary_within_1pct_pct``); datasheet
+     - The row stays, on nominal netlists at the corners. The datasheet says
+       that with mismatch, most parts have a unary segment more than 1 % from
+       the reference current, because the reference path's mismatch is
+       common to every segment and to full scale. It gives no mismatch
+       figure for it, since the model draws the npn array's mismatch alone.
+     - ``unary`` at every corner; datasheet
    * - R25
      - The supply monitor tripped on VDD - VREF, so with VREF ramped with VDD
        it reported VDD valid near 0.7 V.
