@@ -14,10 +14,8 @@ zarva-ladder dnl: each steering pair's output and dump currents at codes 31 and 
 * worse: at tt the 100 Gohm run reads 0.0043 LSB for the largest DNL against
 * 0.0027 LSB with 1 Tohm, 0.025 nA into an output that is off against 0.0025 nA,
 * and an LSB 0.03 % larger (the 1 Tohm figures from one signoff run, the
-* 100 Gohm ones from a run of this deck alone at tt). The sparse solver replaces
-* KLU here: with KLU, gmin stepping stopped on "singular matrix" in a few of the
-* 80 mismatch samples at 85 C. It takes about half as much CPU again.
-.option noopiter rshunt=1e11 sparse
+* 100 Gohm ones from a run of this deck alone at tt).
+.option noopiter rshunt=1e11
 
 * CODES 31 AND 224
 * At code 31 every binary pair steers to IOUT and every segment to the dump line;

@@ -17,12 +17,6 @@ XMF VDD follow NODEA VSS sg13_hv_nmos w=4u l=1u ; a fifth of XMR, never larger
 XMON follow PREB IBIAS VDD sg13_hv_pmos w=2u l=0.5u
 XMOFF follow PREB VSS VSS sg13_hv_nmos w=1u l=0.5u
 
-* REPLICA STACK AT VSS OUTSIDE PRE
-* Nothing feeds the stack outside PRE, so its top would rest wherever leakage puts
-* it. That node made the whole core's DC operating point fail to converge in some
-* mismatch samples at 85 C. Minimum size; off during PRE.
-XMRO IBIAS PREB VSS VSS sg13_hv_nmos w=0.5u l=0.5u
-
 * LEAD RESISTOR SHORTED
 * Node A then charges the lead capacitor alone, and no drop across the resistor
 * is left to fall away when the follower lets go.

@@ -784,7 +784,7 @@ at each corner, schematic cells with the extracted array).
 
 With VCB near zero the replica's base current no longer falls with avalanche,
 so the copy into node A at slow rose from 21.1 to 25.0 nA (cell alone), nearer
-the helper's. ``signoff sim`` at each corner before the precharge change below:
+the helper's. ``signoff sim`` at each corner:
 ``unary`` 0.145, 0.073 and 0.164 % (0.114, 0.050 and 0.164 % in the clean-clone
 CI run of 9469d4a) and 0.167 % at slow, 85 C (0.186 %); ``wake`` 1.343, 1.529
 and 1.336 us (1.344, 1.56 and 1.337 us); ``active`` 106.7 uA at tt. The
@@ -800,38 +800,48 @@ was corrected from its figures.
 Mismatch operating points after the replica change
 --------------------------------------------------
 
-The first ``make signoff`` with the new replica (working tree, not committed)
-ended SIGNOFF FAIL for ``zarva_ladder`` on two counts.
+The first ``make signoff`` with the new replica (working tree, cells and
+benches as committed in eeb227e without its precharge pull-down and its sparse
+dnl solver) ended SIGNOFF FAIL for ``zarva_ladder`` on two counts.
 
 - Two of the 80 dnl mismatch samples gave no value (85 C, samples 16 and 38):
   dynamic and true gmin stepping stopped on "singular matrix", source stepping
   failed, and the transient operating point stopped on the monitor's
-  comparator bipolar ``xmon.xq1a``. The added devices redraw every later
-  device's mismatch, so the samples were new ones. Each attempt below ran all
-  83 dnl runs again from that run's folders, and each failure was at 85 C.
+  comparator bipolar ``xmon.xq1a``. The other 78 read a lowest DNL of
+  -0.6148 LSB and a smallest step of 38.06 nA, the same worst sample as the
+  clean-clone CI run of 9469d4a. Each attempt below ran all 83 dnl runs again
+  from that run's folders, and every failure was at 85 C.
 
   - a 10 Gohm shunt: samples 16 and 38 converge, 25 and 29 fail;
   - the sparse solver: 14, 22 and 27 fail;
-  - the precharge replica stack held at VSS outside PRE (its top rested on
-    leakage with nothing feeding it): 20 fails;
+  - the precharge replica stack held at VSS outside PRE by a pull-down on
+    PREB (its top rested on leakage with nothing feeding it): 20 fails;
   - that pull-down with a 10 Gohm shunt: 5 fails;
   - that pull-down and a second one on the monitor's divider top: three fail,
     tt among them;
   - that pull-down with the sparse solver and one two-point DC sweep in place
     of the two operating points: gmin stepping failed in two runs, which were
     stopped;
-  - that pull-down with the sparse solver: all 83 converge, none needing more
-    than dynamic gmin stepping, with figures equal to KLU's to 1e-6 LSB at tt.
+  - that pull-down, added at the end of the cell, with the sparse solver: all
+    83 converge;
+  - the transient operating point with a truncation tolerance of 1, on four
+    of the failed samples: two fail within 11 minutes, and two had not
+    finished after 25 minutes and were stopped.
 
-  The pull-down and the sparse solver in the dnl deck are kept. The sparse
-  solver costs 72 s of CPU against KLU's 49 s at tt (one run each, alone). An
-  independent reading of the pull-down found that node A ends PRE 73 mV lower
-  at slow in a bench of the cell with the start bias; in the whole core the
-  wake bench at slow reads 1.530 us against 1.529 us without it, and the node-A
-  error at the end of PRE -265 against -251 mV. The operating point still rests
-  on the solver at the margin, and other draws may fail.
+  The pull-down, placed in the middle of the cell, and the sparse solver went
+  into eeb227e after an independent reading (node A 73 mV lower at the end of
+  PRE at slow in a bench of the cell; wake at slow 1.530 against 1.529 us in
+  the whole core). Its clean-clone CI run (of f6f7eb3, 3,926 s, 23,618 CPU
+  seconds on eight cores) ended SIGNOFF FAIL: three dnl samples gave no value
+  (85 C sample 14 among them), because moving one device redraws the later
+  devices' mismatch, and ``mirror_loop`` at tt had not finished its operating
+  point after 30 minutes. Both were taken out again. Which samples fail
+  follows the netlist and the solver settings, at one to three in 80 at 85 C
+  in every trial, so no setting tried here makes the operating point
+  converge for any draw. The two samples stay unmeasured and are listed in
+  ``signoff/pending``.
 
 - ``npn_vce`` at slow stopped 1.33 us into its supply ramp with "timestep too
   small" on the monitor's bipolar ``xq2a``. The deck had been given a 20 ns
   step bound after runs at tt with 10 and 20 ns had read the same figures; it
-  is back at 10 ns, with which it had run at every corner.
+  is back at 10 ns, with which it ran at every corner in that CI run.

@@ -648,6 +648,6 @@ Reading of the replica's collector cascode
    * - P13
      - Replica collector on VDD: 3.19 V of VCE after EN rises.
      - breaks npn rating
-     - Cascode one NMOS diode above the base; precharge stack at VSS outside
-       PRE. Two independent readings found only slim margins.
-     - ``npn_vce``, ``dnl``, every corner
+     - Cascode gated one NMOS diode above the base. An independent reading
+       found only XMS's slim margin at slow.
+     - ``npn_vce``, every corner
